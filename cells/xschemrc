@@ -1,0 +1,3 @@
+# Kit settings first, then this folder, so that cell symbols resolve by bare name
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
