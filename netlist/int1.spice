@@ -1,0 +1,155 @@
+* First integrator: bottom-plate sampler, eight-unit DAC, OTA1 and Ci1
+.subckt int1 vinp vinn vrefp vrefn vcmi y1p y1n q1 q2 q3 q4 q5 q6 q7 q8 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8
++ ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ibias avdd avss
+
+* 1 pF unit, 664 um2: sigma about 0.04 % per unit; Cs and Ci1 are eight units each
+.param side=25.77u
+
+* input sampling, bottom plates on the delayed phases
+xsip vinp bsp ph1d ph1db avdd avss tgate
+xsin vinn bsn ph1d ph1db avdd avss tgate
+xsbs bsp bsn ph2d ph2db avdd avss tgate
+
+* top plates of Cs and the DAC, VCMI in phase 1 and virtual ground in phase 2
+xtcp tp vcmi ph1 ph1b avdd avss tgate
+xtcn tn vcmi ph1 ph1b avdd avss tgate
+xtvp tp vgp ph2 ph2b avdd avss tgate
+xtvn tn vgn ph2 ph2b avdd avss tgate
+
+* Cs, p side
+xcsp1 tp bsp cap_cmim w={side} l={side}
+xcsp2 tp bsp cap_cmim w={side} l={side}
+xcsp3 tp bsp cap_cmim w={side} l={side}
+xcsp4 tp bsp cap_cmim w={side} l={side}
+xcsp5 tp bsp cap_cmim w={side} l={side}
+xcsp6 tp bsp cap_cmim w={side} l={side}
+xcsp7 tp bsp cap_cmim w={side} l={side}
+xcsp8 tp bsp cap_cmim w={side} l={side}
+
+* Cs, n side
+xcsn1 tn bsn cap_cmim w={side} l={side}
+xcsn2 tn bsn cap_cmim w={side} l={side}
+xcsn3 tn bsn cap_cmim w={side} l={side}
+xcsn4 tn bsn cap_cmim w={side} l={side}
+xcsn5 tn bsn cap_cmim w={side} l={side}
+xcsn6 tn bsn cap_cmim w={side} l={side}
+xcsn7 tn bsn cap_cmim w={side} l={side}
+xcsn8 tn bsn cap_cmim w={side} l={side}
+
+* DAC unit 1
+xcup1 tp dp1 cap_cmim w={side} l={side}
+xcun1 tn dn1 cap_cmim w={side} l={side}
+xdrv1 q1 qb1 ph2d rst hi1 hib1 lo1 lob1 avdd avss dacdrv
+xdsh1 dp1 dn1 ph1d ph1db avdd avss tgate
+xdhp1 dp1 vrefp hi1 hib1 avdd avss tgate
+xdlp1 dp1 vrefn lo1 lob1 avdd avss tgate
+xdhn1 dn1 vrefn hi1 hib1 avdd avss tgate
+xdln1 dn1 vrefp lo1 lob1 avdd avss tgate
+
+* DAC unit 2
+xcup2 tp dp2 cap_cmim w={side} l={side}
+xcun2 tn dn2 cap_cmim w={side} l={side}
+xdrv2 q2 qb2 ph2d rst hi2 hib2 lo2 lob2 avdd avss dacdrv
+xdsh2 dp2 dn2 ph1d ph1db avdd avss tgate
+xdhp2 dp2 vrefp hi2 hib2 avdd avss tgate
+xdlp2 dp2 vrefn lo2 lob2 avdd avss tgate
+xdhn2 dn2 vrefn hi2 hib2 avdd avss tgate
+xdln2 dn2 vrefp lo2 lob2 avdd avss tgate
+
+* DAC unit 3
+xcup3 tp dp3 cap_cmim w={side} l={side}
+xcun3 tn dn3 cap_cmim w={side} l={side}
+xdrv3 q3 qb3 ph2d rst hi3 hib3 lo3 lob3 avdd avss dacdrv
+xdsh3 dp3 dn3 ph1d ph1db avdd avss tgate
+xdhp3 dp3 vrefp hi3 hib3 avdd avss tgate
+xdlp3 dp3 vrefn lo3 lob3 avdd avss tgate
+xdhn3 dn3 vrefn hi3 hib3 avdd avss tgate
+xdln3 dn3 vrefp lo3 lob3 avdd avss tgate
+
+* DAC unit 4
+xcup4 tp dp4 cap_cmim w={side} l={side}
+xcun4 tn dn4 cap_cmim w={side} l={side}
+xdrv4 q4 qb4 ph2d rst hi4 hib4 lo4 lob4 avdd avss dacdrv
+xdsh4 dp4 dn4 ph1d ph1db avdd avss tgate
+xdhp4 dp4 vrefp hi4 hib4 avdd avss tgate
+xdlp4 dp4 vrefn lo4 lob4 avdd avss tgate
+xdhn4 dn4 vrefn hi4 hib4 avdd avss tgate
+xdln4 dn4 vrefp lo4 lob4 avdd avss tgate
+
+* DAC unit 5
+xcup5 tp dp5 cap_cmim w={side} l={side}
+xcun5 tn dn5 cap_cmim w={side} l={side}
+xdrv5 q5 qb5 ph2d rst hi5 hib5 lo5 lob5 avdd avss dacdrv
+xdsh5 dp5 dn5 ph1d ph1db avdd avss tgate
+xdhp5 dp5 vrefp hi5 hib5 avdd avss tgate
+xdlp5 dp5 vrefn lo5 lob5 avdd avss tgate
+xdhn5 dn5 vrefn hi5 hib5 avdd avss tgate
+xdln5 dn5 vrefp lo5 lob5 avdd avss tgate
+
+* DAC unit 6
+xcup6 tp dp6 cap_cmim w={side} l={side}
+xcun6 tn dn6 cap_cmim w={side} l={side}
+xdrv6 q6 qb6 ph2d rst hi6 hib6 lo6 lob6 avdd avss dacdrv
+xdsh6 dp6 dn6 ph1d ph1db avdd avss tgate
+xdhp6 dp6 vrefp hi6 hib6 avdd avss tgate
+xdlp6 dp6 vrefn lo6 lob6 avdd avss tgate
+xdhn6 dn6 vrefn hi6 hib6 avdd avss tgate
+xdln6 dn6 vrefp lo6 lob6 avdd avss tgate
+
+* DAC unit 7
+xcup7 tp dp7 cap_cmim w={side} l={side}
+xcun7 tn dn7 cap_cmim w={side} l={side}
+xdrv7 q7 qb7 ph2d rst hi7 hib7 lo7 lob7 avdd avss dacdrv
+xdsh7 dp7 dn7 ph1d ph1db avdd avss tgate
+xdhp7 dp7 vrefp hi7 hib7 avdd avss tgate
+xdlp7 dp7 vrefn lo7 lob7 avdd avss tgate
+xdhn7 dn7 vrefn hi7 hib7 avdd avss tgate
+xdln7 dn7 vrefp lo7 lob7 avdd avss tgate
+
+* DAC unit 8
+xcup8 tp dp8 cap_cmim w={side} l={side}
+xcun8 tn dn8 cap_cmim w={side} l={side}
+xdrv8 q8 qb8 ph2d rst hi8 hib8 lo8 lob8 avdd avss dacdrv
+xdsh8 dp8 dn8 ph1d ph1db avdd avss tgate
+xdhp8 dp8 vrefp hi8 hib8 avdd avss tgate
+xdlp8 dp8 vrefn lo8 lob8 avdd avss tgate
+xdhn8 dn8 vrefn hi8 hib8 avdd avss tgate
+xdln8 dn8 vrefp lo8 lob8 avdd avss tgate
+
+* OTA1; its outn is y1p, so Ci1 from vgp to y1p closes the loop
+xota vgp vgn y1n y1p vcmi ibias ph1 ph1b ph2 ph2b rst rstb avdd avss ota1
+
+* Ci1, p side
+xcip1 vgp y1p cap_cmim w={side} l={side}
+xcip2 vgp y1p cap_cmim w={side} l={side}
+xcip3 vgp y1p cap_cmim w={side} l={side}
+xcip4 vgp y1p cap_cmim w={side} l={side}
+xcip5 vgp y1p cap_cmim w={side} l={side}
+xcip6 vgp y1p cap_cmim w={side} l={side}
+xcip7 vgp y1p cap_cmim w={side} l={side}
+xcip8 vgp y1p cap_cmim w={side} l={side}
+
+* Ci1, n side
+xcin1 vgn y1n cap_cmim w={side} l={side}
+xcin2 vgn y1n cap_cmim w={side} l={side}
+xcin3 vgn y1n cap_cmim w={side} l={side}
+xcin4 vgn y1n cap_cmim w={side} l={side}
+xcin5 vgn y1n cap_cmim w={side} l={side}
+xcin6 vgn y1n cap_cmim w={side} l={side}
+xcin7 vgn y1n cap_cmim w={side} l={side}
+xcin8 vgn y1n cap_cmim w={side} l={side}
+
+* reset across Ci1
+xrsp vgp y1p rst rstb avdd avss tgate
+xrsn vgn y1n rst rstb avdd avss tgate
+
+* wire loads of the array's buses
+xwtp tp avss cparasitic c=120f
+xwtn tn avss cparasitic c=120f
+xwbp bsp avss cparasitic c=60f
+xwbn bsn avss cparasitic c=60f
+xwvp vgp avss cparasitic c=40f
+xwvn vgn avss cparasitic c=40f
+xwrp vrefp avss cparasitic c=200f
+xwrn vrefn avss cparasitic c=200f
+.ends int1

@@ -1,0 +1,47 @@
+* ouro-shunt modulator: sense inputs to the DVDD-level thermometer code
+.include int1.spice
+.include int2.spice
+.include quantizer.spice
+
+.subckt modulator vinp vinn vrefp vrefn clk rst d1 d2 d3 d4 d5 d6 d7 d8 avdd avss dvdd
+
+* Rin, 19 squares of 1 um rppd: about 5 kohm, the anti-alias pole with Cs
+xrip vinp vip avss rppd w=1u l=19u b=0
+xrin vinn vin avss rppd w=1u l=19u b=0
+
+* bias and clocks
+xbias vcmi ib1 ib2 avdd avss bias
+xclk clk rst ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp rsta rstab dvdd avdd avss clkgen
+
+* loop
+xint1 vip vin vrefp vrefn vcmi y1p y1n q1 q2 q3 q4 q5 q6 q7 q8 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8
++ ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rsta rstab ib1 avdd avss int1
+xint2 vip vin y1p y1n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rsta rstab ib2 avdd avss int2
+xquant y2p y2n cmp q1 q2 q3 q4 q5 q6 q7 q8 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 vmid avdd avss quantizer
+
+* outputs to the DVDD domain
+xo1 q1 d1 dvdd avdd avss outbuf
+xo2 q2 d2 dvdd avdd avss outbuf
+xo3 q3 d3 dvdd avdd avss outbuf
+xo4 q4 d4 dvdd avdd avss outbuf
+xo5 q5 d5 dvdd avdd avss outbuf
+xo6 q6 d6 dvdd avdd avss outbuf
+xo7 q7 d7 dvdd avdd avss outbuf
+xo8 q8 d8 dvdd avdd avss outbuf
+
+* 10 pF decoupling of VCMI and the ladder centre, 81.6 um square each
+xdcm vcmi avss cap_cmim w=81.6u l=81.6u
+xdmid vmid avss cap_cmim w=81.6u l=81.6u
+
+* wire loads of the clock and code buses across the block
+xwph1 ph1 avss cparasitic c=150f
+xwph1b ph1b avss cparasitic c=150f
+xwph2 ph2 avss cparasitic c=150f
+xwph2b ph2b avss cparasitic c=150f
+xwph1d ph1d avss cparasitic c=150f
+xwph1db ph1db avss cparasitic c=150f
+xwph2d ph2d avss cparasitic c=150f
+xwph2db ph2db avss cparasitic c=150f
+xwcmp cmp avss cparasitic c=100f
+xwvcm vcmi avss cparasitic c=100f
+.ends modulator

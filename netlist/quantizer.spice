@@ -1,0 +1,27 @@
+* Quantizer: ladder and eight comparators on y2
+.subckt quantizer y2p y2n cmp q1 q2 q3 q4 q5 q6 q7 q8 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 vmid avdd avss
+
+xlad t7p t5p t3p t1p vmid t1n t3n t5n t7n avdd avss ladder
+
+* comparator i decides y2n - y2p against refp - refn; the lower four take the taps swapped
+xc1 y2n y2p t7n t7p cmp q1 qb1 avdd avss strongarm
+xc2 y2n y2p t5n t5p cmp q2 qb2 avdd avss strongarm
+xc3 y2n y2p t3n t3p cmp q3 qb3 avdd avss strongarm
+xc4 y2n y2p t1n t1p cmp q4 qb4 avdd avss strongarm
+xc5 y2n y2p t1p t1n cmp q5 qb5 avdd avss strongarm
+xc6 y2n y2p t3p t3n cmp q6 qb6 avdd avss strongarm
+xc7 y2n y2p t5p t5n cmp q7 qb7 avdd avss strongarm
+xc8 y2n y2p t7p t7n cmp q8 qb8 avdd avss strongarm
+
+* wire loads: y2 runs past all eight comparators, each tap to two of them
+xwyp y2p avss cparasitic c=60f
+xwyn y2n avss cparasitic c=60f
+xw7p t7p avss cparasitic c=20f
+xw5p t5p avss cparasitic c=20f
+xw3p t3p avss cparasitic c=20f
+xw1p t1p avss cparasitic c=20f
+xw1n t1n avss cparasitic c=20f
+xw3n t3n avss cparasitic c=20f
+xw5n t5n avss cparasitic c=20f
+xw7n t7n avss cparasitic c=20f
+.ends quantizer
