@@ -1,0 +1,35 @@
+* Bench fixture of the whole modulator: supplies, reference, clock and code loads
+.include $ROOT/netlist/modulator.spice
+.include $ROOT/benches/shunt.spice
+
+.param period=976.5625n
+.param fs_volts=50m
+
+* supplies, AVDD ramped up from zero so that the bias starts as on a real power-up
+vavdd avdds 0 pwl(0 0 1u {vdd})
+ravdd avdds avdd 1
+vdvdd dvdd 0 {vcore}
+
+* reference, 1.2 V common mode, through 100 ohm
+vrefp refps 0 1.225
+vrefn refns 0 1.175
+rrefp refps vrefp 100
+rrefn refns vrefn 100
+
+* clock from the DVDD domain, 50 ohm and 1 ns edges
+vclk clks 0 pulse(0 {vcore} 0 1n 1n {period/2 - 1n} {period})
+rclk clks clk 50
+rrst rsts rst 50
+
+xshunt rail sig vinp vinn shunt
+xmod vinp vinn vrefp vrefn clk rst d1 d2 d3 d4 d5 d6 d7 d8 avdd 0 dvdd modulator
+
+* the decimator's input stage as the load of each code line
+xl1 dl1 d1 dvdd 0 sg13g2_buf_1
+xl2 dl2 d2 dvdd 0 sg13g2_buf_1
+xl3 dl3 d3 dvdd 0 sg13g2_buf_1
+xl4 dl4 d4 dvdd 0 sg13g2_buf_1
+xl5 dl5 d5 dvdd 0 sg13g2_buf_1
+xl6 dl6 d6 dvdd 0 sg13g2_buf_1
+xl7 dl7 d7 dvdd 0 sg13g2_buf_1
+xl8 dl8 d8 dvdd 0 sg13g2_buf_1
