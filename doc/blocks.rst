@@ -1,0 +1,77 @@
+Blocks and ports
+================
+
+Every leaf cell is an xschem schematic in ``cells/`` with a symbol of the same
+name, and the symbol's pin order is the port order of the netlisted
+``.subckt``. The levels above (``int1``, ``int2``, ``quantizer``,
+``modulator``) are hand-written SPICE in ``netlist/``. All analog devices are
+``sg13_hv_nmos`` and ``sg13_hv_pmos``, resistors are ``rppd`` and capacitors
+``cap_cmim``. Wire loads are ``cap_cpara`` on the nets that will be long in
+layout.
+
+Signals named ``ph1``, ``ph2`` and so on are at the AVDD level. A name ending
+in ``b`` is the complement. Every cell has the supply ports ``avdd`` and
+``avss`` (substrate and NMOS bulks on ``avss``, PMOS bulks on ``avdd``).
+
+Clock phases
+------------
+
+``clk`` is the DVDD-level clock from outside. ``ph1`` is high while ``clk`` is
+high and ``ph2`` while it is low, with a non-overlap gap of 5 to 20 ns between
+the fall of one delayed phase and the rise of the other. ``ph1d`` and ``ph2d``
+fall 2 to 5 ns after ``ph1`` and ``ph2``. ``cmp`` rises with the fall of
+``ph1`` (the comparators evaluate while it is high) and falls with the rise of
+``ph1``. ``rst`` is the AVDD-level reset, asserted at once by ``rstin`` and
+released on the first rise of ``clk`` after ``rstin`` falls.
+
+Leaf cells
+----------
+
+============ ========================================================= ============================================
+Cell         Ports, in order                                           Function
+============ ========================================================= ============================================
+tgate        a b en enb avdd avss                                      transmission gate, on while en is high
+ota1         inp inn outp outn vcm ibias ph1 ph1b ph2 ph2b rst rstb    folded cascode with SC CMFB, outp - outn
+             avdd avss                                                 rises with inp - inn; output CM held at vcm
+ota2         (as ota1)                                                 the same topology, scaled down
+dacdrv       q qb ph2d rst hi hib lo lob avdd avss                     hi = q and ph2d, lo = qb and ph2d,
+                                                                       both off while rst
+strongarm    inp inn refp refn clk q qb avdd avss                      q high when inp - inn > refp - refn,
+                                                                       evaluated while clk is high, held by a NOR
+                                                                       latch behind two inverters
+ladder       t7p t5p t3p t1p mid t1n t3n t5n t7n avdd avss             rppd string, tap tkp = mid + k x 12.5 mV and
+                                                                       tkn = mid - k x 12.5 mV at 3.3 V, mid = avdd/2
+clkgen       clk rstin ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp     level shifter, non-overlapping phases,
+             rst rstb dvdd avdd avss                                   delayed phases, reset retiming
+outbuf       a y dvdd avdd avss                                        AVDD-level a to DVDD-level y, same sense
+bias         vcmi ib1 ib2 avdd avss                                    constant-gm bias with start-up; ib1 and ib2
+                                                                       each sink 10 uA; vcmi about 1.2 V
+============ ========================================================= ============================================
+
+The bias sinks its currents from the OTAs: each OTA has a diode-connected
+PMOS on its ``ibias`` port and derives all its own bias voltages from that
+current.
+
+SPICE levels
+------------
+
+========== ==================================================================== ===========================================
+Level      Ports, in order                                                      Contents
+========== ==================================================================== ===========================================
+int1       vinp vinn vrefp vrefn vcmi y1p y1n q1..q8 qb1..qb8 ph1 ph1b ph2       OTA1, Cs, eight DAC units with their
+           ph2b ph1d ph1db ph2d ph2db rst rstb ibias avdd avss                  drivers, Ci1, switches
+int2       vinp vinn y1p y1n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d      OTA2, Cx2, Cy2d, Cy2s, Ci2, switches
+           ph2db rst rstb ibias avdd avss
+quantizer  y2p y2n cmp q1..q8 qb1..qb8 vmid avdd avss                           ladder with 1 pF on each tap, eight
+                                                                                comparators
+modulator  vinp vinn vrefp vrefn clk rst d1..d8 avdd avss dvdd                  the whole modulator
+========== ==================================================================== ===========================================
+
+``q1`` is the comparator with the lowest threshold and ``q8`` the one with the
+highest, so the thermometer count is the number of ``q`` that are high. The
+sign of each signal is in the polarity table.
+
+The DAC driver relies on timing for break-before-make. The comparators decide
+within about a nanosecond of the fall of ``ph1`` and ``ph2d`` rises at least
+7 ns later, so ``q`` and ``qb`` are settled and complementary before either
+side of a unit can connect, and ``ph2d`` falls first at the end of phase 2.
