@@ -12,7 +12,7 @@ vrail rail 0 pwl(0 1.15 {296.5*period} 1.15 {296.5*period + 1u} 1.25)
 vsig sig 0 {0.4*fs_volts}
 
 .save v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)
-* KLU solves this netlist about twice as fast as the default sparse solver
+* KLU is faster than the default sparse solver on this netlist
 .option klu
 .tran {period/4} {568.5*period} 0 10n
 

@@ -17,7 +17,7 @@ vsig sig 0 pwl(0 0 {296.5*period} 0 {296.5*period + 1u} {0.8*fs_volts}
 .save v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(avdds) i(vavdd)
 .save v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 
-* KLU solves this netlist about twice as fast as the default sparse solver
+* KLU is faster than the default sparse solver on this netlist
 .option klu
 .tran {period/4} {840.5*period} 0 10n
 

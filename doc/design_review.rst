@@ -29,10 +29,9 @@ Findings on the plan
      - int2 bench with the project rows int2_direct (-84 to -76 mV) and
        int2_step (-42 to -38 mV); a model test of the impulse response of
        v to e (1, -2, 1).
-     - Transistor half met: +10 mV on y1 gives -79.2 mV at once and a
-       further -39.3 mV in each phase 2 (int2, tt; ss_hot -79.1 and -39.0,
-       ff_cold -79.2 and -39.2, ss_cold -79.3 and -39.4 with the final
-       simulator options). The model half waits for the model.
+     - Transistor half met: +10 mV on y1 gives -79.1 to -79.3 mV at once
+       and a further -38.9 to -39.4 mV in each phase 2 over the four
+       corners (int2, sign-off run). The model half waits for the model.
    * - 2
      - Cs and the DAC step from VCMI to the virtual ground each cycle, so an
        error at OTA1's input reaches the input doubled; at a 60 dB PSRR a
@@ -65,8 +64,9 @@ Findings on the plan
      - serious
      - The first whole-modulator run at tt, timed with its time points,
        and the wall time of CI.
-     - Missed, see the CPU record below. The whole-modulator benches are
-       kept out of the sign-off run.
+     - Missed by about 20 times: 29 CPU-seconds a clock at tt against 1.4
+       (CPU record below). The whole-modulator benches are kept out of the
+       sign-off run, whose wall time in CI is 271 s.
    * - 5
      - A bias that never starts reaches 90 % of its final (leakage) current
        at once, and a working one on a 1 ms ramp reads 500 us or less than
@@ -156,19 +156,25 @@ plan budget                                  256        46,000      360         
 zero input, trtol 5                          14         17,227      326           23 s
 +0.8 FS, trtol 5                             46         57,756      1,107         24 s
 -0.8 FS, trtol 5                             46         58,118      1,078         23 s
+zero input, trtol 3, bench part              296.5      436,613     8,459         29 s
++0.8 FS, trtol 3, bench part                 296.5      434,974     8,561         29 s
+-0.8 FS, trtol 3, bench part                 296.5      434,689     8,463         29 s
 ============================================ ========== =========== ============= =====================
 
-Both of the plan's factors are off. A clock takes about 1,250 time points
-rather than 180, because each edge of CLK sets off about 30 ns of edges in the
+The last three rows are the modulator bench's deck split into its three parts,
+each with its own 16-clock RST preroll, run side by side; they gave the
+whole-modulator figures in the README (error 0.005 % FS, 43.2 mV swing,
+1.66 mW). Both of the plan's factors are off. A clock takes 1,250 to 1,470
+time points rather than 180, because each edge of CLK sets off about 30 ns of edges in the
 clock generator, the comparators, the DAC drivers and the switches, and about
 four fifths of all points fall within 40 ns after a CLK edge. Each point costs about
 19 ms rather than 8, and more than half of that is the evaluation of the PSP
 model (perf, zero-input run). The default sparse solver is slower than KLU
 here (the 14-clock run had used 387 CPU-seconds with it and was stopped
 unfinished), so the long decks ask for KLU. The 840 clocks of
-the modulator bench therefore take about 5.6 CPU-hours against the 20
+the modulator bench therefore take about 7 CPU-hours against the 20
 CPU-minutes of the budget, and the cmshift bench with its five seeds about
-19 CPU-hours more. Neither fits the sign-off run, so both live in
+22 CPU-hours more. Neither fits the sign-off run, so both live in
 ``signoff/long.toml`` and their rows stand in ``signoff/pending``.
 
 The sign-off run without them took 271 s of wall time and 23.4 CPU-minutes in

@@ -42,13 +42,18 @@ or from the model, neither of which exists yet.
 | int2_direct (project) | -84 to -76 mV | -79.2 | -79.1 | -79.3 | -79.2 | int2 | met |
 | int2_step (project), worst | -42 to -38 mV | -39.2 | -38.9 | -39.3 | -39.2 | int2 | met |
 | tgate_ron (project) | <= 500 ohm | 204.6 | 387.4 | 275.9 | 141.8 | tgate | met |
-| main_tt | <= 0.5 % FS | not run | | | | modulator | pending |
-| swing | <= 200 mV | not run | | | | modulator | pending |
-| power | <= 2.0 mW | not run | | | | modulator | pending |
+| main_tt | <= 0.5 % FS | 0.005 | | | | modulator, three parts | met outside sign-off, pending |
+| swing | <= 200 mV | 43.2 | | | | modulator, three parts | met at tt outside sign-off, pending |
+| power | <= 2.0 mW | 1.66 | | | | modulator, three parts | met outside sign-off, pending |
 | main, cmshift | | not run | | | | modulator, cmshift | pending |
 
 The block rows come from the sign-off run in a clean clone (`.ci/run`, which
-leaves `build/signoff/modulator/spec/values.csv`).  The cell figures below come from `signoff sim` of each
+leaves `build/signoff/modulator/spec/values.csv`). The whole-modulator figures
+come from the modulator bench's deck at tt split into its three parts (zero,
++0.8 FS and -0.8 FS), each 296.5 clocks with its own 16-clock RST preroll and
+run side by side outside the sign-off run. The sinc2-weighted means were
++0.000061, +0.800009 and -0.799918, so the offset is 0.006 % FS and the error
+after the zero measurement 0.005 % FS.  The cell figures below come from `signoff sim` of each
 bench and are the plan's targets for the cells, not rows of the specification.
 
 | Cell figure | Target | tt | ss_hot | ss_cold | ff_cold | Bench |
@@ -81,7 +86,7 @@ make test    # pytest of the measurement code, then signoff run signoff/modulato
 ```
 
 `make typ` prints the codes, the sinc2-weighted mean codes and the peak swings
-of both integrators. It takes about six CPU-hours on one core (see the CPU
+of both integrators. It takes about seven CPU-hours on one core (see the CPU
 record in `doc/design_review.rst`), which is why the whole-modulator benches
 live in `signoff/long.toml` and not in the sign-off run. `.ci/run` installs
 what the checks use and calls `make test`.
