@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 210 0 0 {name=l21 lab=vcp}
 C {lab_pin.sym} -20 240 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 20 270 0 0 {name=l23 lab=avss}
 C {lab_pin.sym} 20 240 0 0 {name=l24 lab=avss}
-T {8u/16u: copy of the sink unit, 10 uA} -60 290 0 0 0.2 0.2 {}
+T {8u/24u: copy of the sink unit, 10 uA} -60 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 240 0 0 {name=MPV l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l25 lab=vbc}
 C {lab_pin.sym} 380 240 0 0 {name=l26 lab=vbc}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 820 210 0 0 {name=l29 lab=vbc}
 C {lab_pin.sym} 780 240 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 820 270 0 0 {name=l31 lab=avss}
 C {lab_pin.sym} 820 240 0 0 {name=l32 lab=avss}
-T {8u/16u: copy of the sink unit, 10 uA} 740 290 0 0 0.2 0.2 {}
+T {8u/24u: copy of the sink unit, 10 uA} 740 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 240 0 0 {name=MPT0 l=4u w=152u ng=19 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} 1180 240 0 0 {name=l34 lab=ibias}

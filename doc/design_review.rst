@@ -88,7 +88,8 @@ Findings on the plan
      - At ss_cold and ff_cold, a run started from the operating point
        against one with the RST preroll, within 0.02 % FS.
      - Open. RST does all of the above in the schematics, but the two pairs
-       of 256-clock runs take about 7 CPU-hours and were not run.
+       of runs (+0.4 FS, about 9 CPU-hours) were stopped unfinished, so
+       there is no figure yet.
    * - 7
      - Taking the offset as the mean of the +-0.8 FS runs cancels a bow: with
        a x^2 and a = 0.01 the figure reads 0.00 % where a zero run shows
