@@ -41,18 +41,19 @@ by2n y2ns 0 v = {vdd/2} + v(diff)/2
 ry2p y2ps y2p 1k
 ry2n y2ns y2n 1k
 
-xquant y2p y2n cmp q1 q2 q3 q4 q5 q6 q7 q8 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 vmid avddq 0 quantizer
+xquant y2p y2n cmp ph2d rsta q1 q2 q3 q4 q5 q6 q7 q8
++ hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
++ vmid avddq 0 quantizer
 xdmid vmid 0 cap_cmim w=81.6u l=81.6u
 
-* one DAC driver on comparator 8, loaded by its four tgates
-xdrv q8 qb8 ph2d rsta hi hib lo lob avdd 0 dacdrv
-xl1 r1 r1 hi hib avdd 0 tgate
-xl2 r1 r1 lo lob avdd 0 tgate
-xl3 r1 r1 hi hib avdd 0 tgate
-xl4 r1 r1 lo lob avdd 0 tgate
+* the DAC driver of comparator 8, loaded by its four tgates
+xl1 r1 r1 hi8 hib8 avdd 0 tgate
+xl2 r1 r1 lo8 lob8 avdd 0 tgate
+xl3 r1 r1 hi8 hib8 avdd 0 tgate
+xl4 r1 r1 lo8 lob8 avdd 0 tgate
 vr1 r1 0 1.2
 
-.save v(full) v(cmp) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(hi) v(lo) v(ph2d) i(vmeas)
+.save v(full) v(cmp) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(hi8) v(lo8) v(ph2d) i(vmeas)
 .tran 1n {13.9*period} 0 5n
 
 .control
@@ -98,15 +99,15 @@ print quant_ua
 
 * DAC driver: ph2d rise to hi, never hi and lo together, both off in reset
 meas tran tp2 when v(ph2d)=half rise=1 from=2.42u
-meas tran thi when v(hi)=half rise=1 from=2.42u
+meas tran thi when v(hi8)=half rise=1 from=2.42u
 let drv_delay_ns = 1e9*(thi - tp2)
 print drv_delay_ns
-let both = (v(hi) gt half) * (v(lo) gt half)
+let both = (v(hi8) gt half) * (v(lo8) gt half)
 meas tran ovl integ both from=10n to=13.57u
 let overlap_ns = 1e9*ovl
 print overlap_ns
-meas tran rsthi max v(hi) from=10n to=1.6u
-meas tran rstlo max v(lo) from=10n to=1.6u
+meas tran rsthi max v(hi8) from=10n to=1.6u
+meas tran rstlo max v(lo8) from=10n to=1.6u
 let reset_on = (rsthi gt half) + (rstlo gt half)
 print reset_on
 .endc

@@ -1,5 +1,6 @@
-* First integrator: bottom-plate sampler, eight-unit DAC, OTA1 and Ci1
-.subckt int1 vinp vinn vrefp vrefn vcmi y1p y1n q1 q2 q3 q4 q5 q6 q7 q8 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8
+* First integrator: bottom-plate sampler, eight-unit DAC switches, OTA1 and Ci1; the DAC drivers sit in the quantizer
+.subckt int1 vinp vinn vrefp vrefn vcmi y1p y1n
++ hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
 + ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ibias avdd avss
 
 * 1 pF unit, 664 um2: sigma about 0.04 % per unit; Cs and Ci1 are eight units each
@@ -39,7 +40,6 @@ xcsn8 tn bsn cap_cmim w={side} l={side}
 * DAC unit 1
 xcup1 tp dp1 cap_cmim w={side} l={side}
 xcun1 tn dn1 cap_cmim w={side} l={side}
-xdrv1 q1 qb1 ph2d rst hi1 hib1 lo1 lob1 avdd avss dacdrv
 xdsh1 dp1 dn1 ph1d ph1db avdd avss tgate
 xdhp1 dp1 vrefp hi1 hib1 avdd avss tgate
 xdlp1 dp1 vrefn lo1 lob1 avdd avss tgate
@@ -49,7 +49,6 @@ xdln1 dn1 vrefp lo1 lob1 avdd avss tgate
 * DAC unit 2
 xcup2 tp dp2 cap_cmim w={side} l={side}
 xcun2 tn dn2 cap_cmim w={side} l={side}
-xdrv2 q2 qb2 ph2d rst hi2 hib2 lo2 lob2 avdd avss dacdrv
 xdsh2 dp2 dn2 ph1d ph1db avdd avss tgate
 xdhp2 dp2 vrefp hi2 hib2 avdd avss tgate
 xdlp2 dp2 vrefn lo2 lob2 avdd avss tgate
@@ -59,7 +58,6 @@ xdln2 dn2 vrefp lo2 lob2 avdd avss tgate
 * DAC unit 3
 xcup3 tp dp3 cap_cmim w={side} l={side}
 xcun3 tn dn3 cap_cmim w={side} l={side}
-xdrv3 q3 qb3 ph2d rst hi3 hib3 lo3 lob3 avdd avss dacdrv
 xdsh3 dp3 dn3 ph1d ph1db avdd avss tgate
 xdhp3 dp3 vrefp hi3 hib3 avdd avss tgate
 xdlp3 dp3 vrefn lo3 lob3 avdd avss tgate
@@ -69,7 +67,6 @@ xdln3 dn3 vrefp lo3 lob3 avdd avss tgate
 * DAC unit 4
 xcup4 tp dp4 cap_cmim w={side} l={side}
 xcun4 tn dn4 cap_cmim w={side} l={side}
-xdrv4 q4 qb4 ph2d rst hi4 hib4 lo4 lob4 avdd avss dacdrv
 xdsh4 dp4 dn4 ph1d ph1db avdd avss tgate
 xdhp4 dp4 vrefp hi4 hib4 avdd avss tgate
 xdlp4 dp4 vrefn lo4 lob4 avdd avss tgate
@@ -79,7 +76,6 @@ xdln4 dn4 vrefp lo4 lob4 avdd avss tgate
 * DAC unit 5
 xcup5 tp dp5 cap_cmim w={side} l={side}
 xcun5 tn dn5 cap_cmim w={side} l={side}
-xdrv5 q5 qb5 ph2d rst hi5 hib5 lo5 lob5 avdd avss dacdrv
 xdsh5 dp5 dn5 ph1d ph1db avdd avss tgate
 xdhp5 dp5 vrefp hi5 hib5 avdd avss tgate
 xdlp5 dp5 vrefn lo5 lob5 avdd avss tgate
@@ -89,7 +85,6 @@ xdln5 dn5 vrefp lo5 lob5 avdd avss tgate
 * DAC unit 6
 xcup6 tp dp6 cap_cmim w={side} l={side}
 xcun6 tn dn6 cap_cmim w={side} l={side}
-xdrv6 q6 qb6 ph2d rst hi6 hib6 lo6 lob6 avdd avss dacdrv
 xdsh6 dp6 dn6 ph1d ph1db avdd avss tgate
 xdhp6 dp6 vrefp hi6 hib6 avdd avss tgate
 xdlp6 dp6 vrefn lo6 lob6 avdd avss tgate
@@ -99,7 +94,6 @@ xdln6 dn6 vrefp lo6 lob6 avdd avss tgate
 * DAC unit 7
 xcup7 tp dp7 cap_cmim w={side} l={side}
 xcun7 tn dn7 cap_cmim w={side} l={side}
-xdrv7 q7 qb7 ph2d rst hi7 hib7 lo7 lob7 avdd avss dacdrv
 xdsh7 dp7 dn7 ph1d ph1db avdd avss tgate
 xdhp7 dp7 vrefp hi7 hib7 avdd avss tgate
 xdlp7 dp7 vrefn lo7 lob7 avdd avss tgate
@@ -109,7 +103,6 @@ xdln7 dn7 vrefp lo7 lob7 avdd avss tgate
 * DAC unit 8
 xcup8 tp dp8 cap_cmim w={side} l={side}
 xcun8 tn dn8 cap_cmim w={side} l={side}
-xdrv8 q8 qb8 ph2d rst hi8 hib8 lo8 lob8 avdd avss dacdrv
 xdsh8 dp8 dn8 ph1d ph1db avdd avss tgate
 xdhp8 dp8 vrefp hi8 hib8 avdd avss tgate
 xdlp8 dp8 vrefn lo8 lob8 avdd avss tgate
