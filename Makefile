@@ -4,14 +4,14 @@ CELLS := ota1 ota2 tgate dacdrv strongarm ladder clkgen outbuf bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 NOISE := build/noise/logic_noise.spice
 CONFIG := signoff/modulator.toml
-LONG := signoff/long.toml
 PYTHON ?= python3
-TYP := build/signoff/modulator.sim.modulator/spec/modulator/tt
+SIM := build/signoff/modulator.sim
+CORES ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists typ test pytest signoff clean
+.PHONY: all netlists typ corners mc test pytest signoff clean
 
 all: netlists $(NOISE)
 
@@ -26,11 +26,19 @@ build/xschem/%.spice: cells/%.sch cells/%.sym $(wildcard cells/*.sch cells/*.sym
 $(NOISE): scripts/logic_noise.py
 	$(PYTHON) scripts/logic_noise.py $@ --seed 1
 
-# whole modulator at typical, 256 clocks each at 0, +0.8 FS and -0.8 FS (hours of CPU)
+# whole modulator at tt: zero, +0.8 FS and -0.8 FS side by side, 256 clocks each after the RST preroll
 typ: all
-	signoff sim $(LONG) modulator --corner tt
-	@grep -h -E '^(codes|sinc2 mean)' $(TYP)/post.log
-	@grep -h -E '^(y1_peak_mv|y2_peak_mv|avdd_mw) ' $(TYP)/run.log
+	signoff sim $(CONFIG) modulator --corner tt --out $(SIM).typ
+	@cat $(SIM).typ/spec/modulator/tt/command.log
+
+# the modulator bench at the four corners, and cmshift at tt over the sign-off's five seeds
+corners: all
+	signoff sim $(CONFIG) modulator -j $(CORES) --out $(SIM).corners
+	@cat $(SIM).corners/spec/table.md
+
+mc: all
+	signoff sim $(CONFIG) cmshift --corner tt -j $(CORES) --out $(SIM).mc
+	@cat $(SIM).mc/spec/table.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

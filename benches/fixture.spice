@@ -1,12 +1,15 @@
 * Bench fixture of the whole modulator: supplies, reference, clock and code loads
+.include $ROOT/netlist/int1.spice
+.include $ROOT/netlist/int2.spice
+.include $ROOT/netlist/quantizer.spice
 .include $ROOT/netlist/modulator.spice
 .include $ROOT/benches/shunt.spice
 
 .param period=976.5625n
 .param fs_volts=50m
 
-* supplies, AVDD ramped up from zero so that the bias starts as on a real power-up
-vavdd avdds 0 pwl(0 0 1u {vdd})
+* supplies; every part starts from the bias's operating point
+vavdd avdds 0 {vdd}
 ravdd avdds avdd 1
 vdvdd dvdd 0 {vcore}
 

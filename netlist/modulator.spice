@@ -1,7 +1,4 @@
 * ouro-shunt modulator: sense inputs to the DVDD-level thermometer code
-.include int1.spice
-.include int2.spice
-.include quantizer.spice
 
 .subckt modulator vinp vinn vrefp vrefn clk rst d1 d2 d3 d4 d5 d6 d7 d8 avdd avss dvdd
 

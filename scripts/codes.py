@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Codes of a transistor run of the modulator, their sinc2-weighted means, and the figures made from them."""
+"""Codes of the modulator's transistor parts, their sinc2-weighted means, and the bench figures made from them."""
 
 import argparse
 import os
@@ -12,9 +12,15 @@ RUN_LENGTH = 256
 LEVELS = 8
 FULL_SCALE_TEST = 0.8
 
+# parts of each bench, in the order their figures are taken
+PARTS = {"modulator": ("zero", "plus", "minus"), "cmshift": ("low", "high")}
+
+# figures that each part's deck prints
+PART_FIGURES = ("avdd_mw", "y1_peak_mv", "y2_peak_mv")
+
 
 class BadRun(Exception):
-    """The run's output can't be read as a clean sequence of codes."""
+    """A part's output can't be read as a clean sequence of codes and figures."""
 
 
 def sinc2_weights(length=RUN_LENGTH):
@@ -95,35 +101,41 @@ def counts_at(table, times, logic_high):
     return counts
 
 
-def read_schedule(log):
-    """The period and the clocks at which RST is released, as the deck echoes them."""
+def read_log(log):
+    """The schedule that the part's deck echoes (period, the clock at which RST is released) and its printed figures."""
     log = Path(log)
     if not log.is_file():
         raise BadRun(f"{log} is missing")
-    period, releases = None, None
-    for line in log.read_text().split("\n"):
+    period, releases, figures = None, None, {}
+    for line in log.read_text(errors="replace").split("\n"):
         words = line.split()
         if words[:1] == ["period"] and len(words) == 2:
             period = float(words[1])
         elif words[:1] == ["release_clocks"] and len(words) > 1:
             releases = [int(word) for word in words[1:]]
+        elif len(words) == 3 and words[0] in PART_FIGURES and words[1] == "=":
+            try:
+                figures[words[0]] = float(words[2])
+            except ValueError:
+                raise BadRun(f"{log}: {words[0]} is not a number") from None
     if not period or not releases:
         raise BadRun(f"{log} holds no period and release_clocks lines")
-    return period, releases
+    if len(releases) != 1:
+        raise BadRun(f"{log}: a part releases RST once, not {len(releases)} times")
+    if missing := [name for name in PART_FIGURES if name not in figures]:
+        raise BadRun(f"{log} lacks {', '.join(missing)}")
+    if any(not np.isfinite(value) for value in figures.values()):
+        raise BadRun(f"{log}: a figure is not finite")
+    return period, releases[0], figures
 
 
-def run_counts(table, period, release, logic_high):
-    """The 256 codes after a release of RST on a rise of CLK, read on the following rises."""
-    times = (release + 1 + np.arange(RUN_LENGTH)) * period
-    return counts_at(table, times, logic_high)
-
-
-def runs(folder, logic_high, count):
-    period, releases = read_schedule(folder / "run.log")
-    if len(releases) != count:
-        raise BadRun(f"the deck released RST {len(releases)} times, and this bench needs {count} runs")
+def part(folder, logic_high):
+    """The 256 codes read on the rises of CLK after the release of RST, and the part's own figures."""
+    folder = Path(folder)
+    period, release, figures = read_log(folder / "run.log")
     table = read_table(folder / "codes.txt")
-    return [run_counts(table, period, release, logic_high) for release in releases]
+    times = (release + 1 + np.arange(RUN_LENGTH)) * period
+    return counts_at(table, times, logic_high), figures
 
 
 def show(label, counts):
@@ -131,32 +143,40 @@ def show(label, counts):
     print(f"sinc2 mean {label}: {sinc2_mean(counts):+.6f}")
 
 
-def modulator(folder, logic_high):
-    zero, plus, minus = runs(folder, logic_high, 3)
-    for label, counts in (("zero", zero), ("plus", plus), ("minus", minus)):
-        show(label, counts)
-    means = [sinc2_mean(counts) for counts in (zero, plus, minus)]
-    print(f"error_pct_fs = {error_pct_fs(*means):.6g}")
-    print(f"offset_pct_fs = {100 * means[0]:.6g}")
+def modulator(parts):
+    """parts maps zero, plus and minus to (counts, figures)."""
+    for label in PARTS["modulator"]:
+        show(label, parts[label][0])
+    zero, plus, minus = (sinc2_mean(parts[label][0]) for label in PARTS["modulator"])
+    print(f"error_pct_fs = {error_pct_fs(zero, plus, minus):.6g}")
+    print(f"offset_pct_fs = {100 * zero:.6g}")
+    for name in PART_FIGURES:
+        print(f"{name} = {max(figures[name] for _, figures in parts.values()):.6g}")
 
 
-def cmshift(folder, logic_high):
-    low, high = runs(folder, logic_high, 2)
-    show("low", low)
-    show("high", high)
-    print(f"shift_pct_fs = {100 * abs(sinc2_mean(high) - sinc2_mean(low)):.6g}")
+def cmshift(parts):
+    for label in PARTS["cmshift"]:
+        show(label, parts[label][0])
+    low, high = (sinc2_mean(parts[label][0]) for label in PARTS["cmshift"])
+    print(f"shift_pct_fs = {100 * abs(high - low):.6g}")
+
+
+def report(bench, folder, logic_high):
+    """Read every part of the bench from its own folder under folder, and print the bench's figures."""
+    parts = {label: part(Path(folder) / label, logic_high) for label in PARTS[bench]}
+    {"modulator": modulator, "cmshift": cmshift}[bench](parts)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["modulator", "cmshift"])
+    parser.add_argument("bench", choices=sorted(PARTS))
     parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vcore", type=float, default=os.environ.get("SIGNOFF_VCORE"))
     args = parser.parse_args(argv)
     try:
         if args.folder is None or args.vcore is None:
             raise BadRun("give the run folder and vcore (SIGNOFF_DIR, SIGNOFF_VCORE)")
-        {"modulator": modulator, "cmshift": cmshift}[args.bench](Path(args.folder), float(args.vcore))
+        report(args.bench, args.folder, float(args.vcore))
     except BadRun as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

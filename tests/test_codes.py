@@ -10,6 +10,8 @@ import codes  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 PERIOD = 976.5625e-9
 VCORE = 1.2
+RELEASE = 16
+FIGURES = {"avdd_mw": 1.6, "y1_peak_mv": 40.0, "y2_peak_mv": 300.0}
 
 
 def first_order(x, length=codes.RUN_LENGTH):
@@ -22,23 +24,29 @@ def first_order(x, length=codes.RUN_LENGTH):
     return np.array(counts)
 
 
-def write_run(folder, runs, releases, vcore=VCORE, garble=None):
-    """A codes file on a quarter-period grid as the deck writes it, and the lines that the deck echoes."""
-    end = (max(releases) + codes.RUN_LENGTH + 2) * 4
+def write_part(folder, counts, release=RELEASE, vcore=VCORE, figures=None, garble=None):
+    """A part's codes file on a quarter-period grid as its deck writes it, and the lines its deck prints."""
+    folder.mkdir(parents=True, exist_ok=True)
+    end = (release + codes.RUN_LENGTH + 2) * 4
     times = np.arange(end) * PERIOD / 4
     bits = np.zeros((8, end))
-    for counts, release in zip(runs, releases):
-        for n, count in enumerate(counts):
-            # decided at the fall of clk, valid until the next fall
-            first = (release + n) * 4 + 3
-            bits[:count, first:first + 4] = vcore
+    for n, count in enumerate(counts):
+        # decided at the fall of clk, valid until the next fall
+        first = (release + n) * 4 + 3
+        bits[:count, first:first + 4] = vcore
     if garble:
         garble(bits)
     with open(folder / "codes.txt", "w") as stream:
         stream.write("time " + " ".join(f"v(d{bit})" for bit in range(1, 9)) + "\n")
         for row, time in enumerate(times):
             stream.write(f"{time:.9e} " + " ".join(f"{bits[bit, row]:.4f}" for bit in range(8)) + "\n")
-    (folder / "run.log").write_text(f"period {PERIOD}\nrelease_clocks {' '.join(map(str, releases))}\n")
+    printed = "".join(f"{name} = {value}\n" for name, value in (figures or FIGURES).items())
+    (folder / "run.log").write_text(f"period {PERIOD}\nrelease_clocks {release}\n{printed}")
+
+
+def write_bench(folder, bench, runs, figures=None):
+    for label, counts, more in zip(codes.PARTS[bench], runs, figures or [None] * len(runs)):
+        write_part(folder / label, counts, figures=more)
 
 
 def figures(capsys):
@@ -48,6 +56,10 @@ def figures(capsys):
         if equals:
             found[name] = float(value)
     return found
+
+
+def run(bench, folder, vcore=VCORE):
+    return codes.main([bench, "--folder", str(folder), "--vcore", str(vcore)])
 
 
 # sinc2 mean
@@ -109,67 +121,106 @@ def test_worst_side_in_both_orders():
     assert codes.error_pct_fs(0.0, 0.78, -0.81) == pytest.approx(2.0)
 
 
-# reading a run
+# reading the parts of a bench
 
-def test_modulator_run(tmp_path, capsys):
-    write_run(tmp_path, [first_order(0.01), first_order(0.81), first_order(-0.79)], [40, 312, 584])
-    assert codes.main(["modulator", "--folder", str(tmp_path), "--vcore", str(VCORE)]) == 0
+def test_modulator_parts(tmp_path, capsys):
+    write_bench(tmp_path, "modulator", [first_order(0.01), first_order(0.81), first_order(-0.79)])
+    assert run("modulator", tmp_path) == 0
     found = figures(capsys)
     assert found["offset_pct_fs"] == pytest.approx(1.0, abs=0.03)
     assert found["error_pct_fs"] == pytest.approx(0.0, abs=0.03)
+
+
+def test_swapped_parts_read_as_sign_error(tmp_path, capsys):
+    write_bench(tmp_path, "modulator", [first_order(0.0), first_order(-0.8), first_order(0.8)])
+    assert run("modulator", tmp_path) == 0
+    assert figures(capsys)["error_pct_fs"] == pytest.approx(160.0, abs=0.1)
 
 
 def test_first_code_is_read_one_clock_after_release(tmp_path, capsys):
     plain = np.full(256, 4)
     marked = plain.copy()
     marked[0] = 8
-    write_run(tmp_path, [marked, plain, plain], [40, 312, 584])
-    assert codes.main(["modulator", "--folder", str(tmp_path), "--vcore", str(VCORE)]) == 0
+    write_bench(tmp_path, "modulator", [marked, plain, plain])
+    assert run("modulator", tmp_path) == 0
     assert figures(capsys)["offset_pct_fs"] == pytest.approx(100 / 16512, rel=1e-4)
 
 
-def test_cmshift_run(tmp_path, capsys):
-    write_run(tmp_path, [first_order(0.4), first_order(0.41)], [40, 312])
-    assert codes.main(["cmshift", "--folder", str(tmp_path), "--vcore", str(VCORE)]) == 0
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_worst_part_figures_in_every_order(tmp_path, capsys, order):
+    values = [{"avdd_mw": 1.5, "y1_peak_mv": 30.0, "y2_peak_mv": 200.0},
+              {"avdd_mw": 1.7, "y1_peak_mv": 45.0, "y2_peak_mv": 150.0},
+              {"avdd_mw": 1.6, "y1_peak_mv": 20.0, "y2_peak_mv": 320.0}]
+    write_bench(tmp_path, "modulator", [first_order(0.0), first_order(0.8), first_order(-0.8)], [values[i] for i in order])
+    assert run("modulator", tmp_path) == 0
+    found = figures(capsys)
+    assert (found["avdd_mw"], found["y1_peak_mv"], found["y2_peak_mv"]) == (1.7, 45.0, 320.0)
+
+
+def test_cmshift_parts(tmp_path, capsys):
+    write_bench(tmp_path, "cmshift", [first_order(0.4), first_order(0.41)])
+    assert run("cmshift", tmp_path) == 0
     assert figures(capsys)["shift_pct_fs"] == pytest.approx(1.0, abs=0.03)
 
 
-def test_bits_are_judged_against_vcore(tmp_path, capsys):
-    write_run(tmp_path, [first_order(0.2)] * 2, [40, 312], vcore=1.08)
-    assert codes.main(["cmshift", "--folder", str(tmp_path), "--vcore", "1.08"]) == 0
-    assert codes.main(["cmshift", "--folder", str(tmp_path), "--vcore", "3.3"]) == 1
+def test_cmshift_in_both_orders(tmp_path, capsys):
+    write_bench(tmp_path, "cmshift", [first_order(0.41), first_order(0.4)])
+    assert run("cmshift", tmp_path) == 0
+    assert figures(capsys)["shift_pct_fs"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_bits_are_judged_against_vcore(tmp_path):
+    for label in codes.PARTS["cmshift"]:
+        write_part(tmp_path / label, first_order(0.2), vcore=1.08)
+    assert run("cmshift", tmp_path, vcore=1.08) == 0
+    assert run("cmshift", tmp_path, vcore=3.3) == 1
 
 
 # inputs that must fail
 
-def test_missing_files(tmp_path, monkeypatch):
-    assert codes.main(["modulator", "--folder", str(tmp_path), "--vcore", str(VCORE)]) == 1
+def test_missing_folder_or_part(tmp_path, monkeypatch):
+    assert run("modulator", tmp_path) == 1
+    write_bench(tmp_path, "modulator", [first_order(0.0)] * 2)
+    assert run("modulator", tmp_path) == 1
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert codes.main(["modulator", "--vcore", str(VCORE)]) == 1
 
 
 def test_metastable_bit_fails(tmp_path):
     def halfway(bits):
-        bits[3, (312 + 10) * 4 + 4] = 0.6
+        bits[3, (RELEASE + 10) * 4 + 4] = 0.6
 
-    write_run(tmp_path, [first_order(0.0)] * 3, [40, 312, 584], garble=halfway)
-    assert codes.main(["modulator", "--folder", str(tmp_path), "--vcore", str(VCORE)]) == 1
-
-
-def test_run_past_the_file_fails(tmp_path):
-    write_run(tmp_path, [first_order(0.0)] * 2, [40, 312])
-    (tmp_path / "run.log").write_text(f"period {PERIOD}\nrelease_clocks 40 312 584\n")
-    assert codes.main(["modulator", "--folder", str(tmp_path), "--vcore", str(VCORE)]) == 1
+    write_bench(tmp_path, "modulator", [first_order(0.0)] * 3)
+    write_part(tmp_path / "plus", first_order(0.0), garble=halfway)
+    assert run("modulator", tmp_path) == 1
 
 
-def test_two_runs_where_three_are_needed_fail(tmp_path):
-    write_run(tmp_path, [first_order(0.0)] * 2, [40, 312])
-    assert codes.main(["modulator", "--folder", str(tmp_path), "--vcore", str(VCORE)]) == 1
+def test_part_cut_short_fails(tmp_path):
+    write_bench(tmp_path, "cmshift", [first_order(0.0)] * 2)
+    lines = (tmp_path / "low" / "codes.txt").read_text().split("\n")
+    (tmp_path / "low" / "codes.txt").write_text("\n".join(lines[:len(lines) - 40]) + "\n")
+    assert run("cmshift", tmp_path) == 1
+
+
+def test_two_releases_in_a_part_fail(tmp_path):
+    write_bench(tmp_path, "cmshift", [first_order(0.0)] * 2)
+    log = tmp_path / "high" / "run.log"
+    log.write_text(log.read_text().replace(f"release_clocks {RELEASE}", f"release_clocks {RELEASE} 300"))
+    assert run("cmshift", tmp_path) == 1
+
+
+@pytest.mark.parametrize("change", ["y1_peak_mv = 40.0\n", "y1_peak_mv = 4O\n", "y1_peak_mv = nan\n"])
+def test_missing_or_garbled_part_figure_fails(tmp_path, change):
+    write_bench(tmp_path, "modulator", [first_order(0.0)] * 3)
+    log = tmp_path / "minus" / "run.log"
+    log.write_text(log.read_text().replace("y1_peak_mv = 40.0\n", "" if change == "y1_peak_mv = 40.0\n" else change))
+    assert run("modulator", tmp_path) == 1
 
 
 @pytest.mark.parametrize("case", ["garbled_columns", "garbled_number", "no_header", "no_schedule"])
 def test_garbled_cases(tmp_path, case):
-    source = CASES / case
-    for name in ("codes.txt", "run.log"):
-        (tmp_path / name).write_text((source / name).read_text())
-    assert codes.main(["cmshift", "--folder", str(tmp_path), "--vcore", str(VCORE)]) == 1
+    for label in codes.PARTS["cmshift"]:
+        (tmp_path / label).mkdir()
+        for name in ("codes.txt", "run.log"):
+            (tmp_path / label / name).write_text((CASES / case / name).read_text())
+    assert run("cmshift", tmp_path) == 1

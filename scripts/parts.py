@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Run the parts of a whole-modulator bench side by side, one single-thread ngspice run each, then print its figures."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import codes
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "modulator.spice"
+CLOCKS = 272.25
+
+# input as a share of full scale, and the sensed common mode (None: the corner's vcore)
+SETTINGS = {
+    "zero": (0.0, None),
+    "plus": (0.8, None),
+    "minus": (-0.8, None),
+    "low": (0.4, 1.15),
+    "high": (0.4, 1.25),
+}
+
+# lines of a ngspice log that make a part's results worthless
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|error:|timestep too small|simulation\(s\) aborted|"
+                    r"failed!|no such vector|undefined parameter|unable to open|could not find|"
+                    r"too (few|many) parameters|interrupted due to error")
+
+COST = re.compile(r"(Total analysis time \(seconds\)|Accepted timepoints|Rejected timepoints|Total iterations)\s*=\s*([\d.eE+-]+)")
+
+
+def deck(label, header, netlist, vcore):
+    xin, rail = SETTINGS[label]
+    return "\n".join([
+        f"* ouro-shunt modulator, part {label}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f".param xin={xin}",
+        f".param rail={vcore if rail is None else rail}",
+        f'.include "{DECK}"',
+        ".end",
+        "",
+    ])
+
+
+def failure(log):
+    """Why a finished part's log can't be used, or None."""
+    if not log.is_file():
+        return f"{log} is missing"
+    text = log.read_text(errors="replace")
+    if found := FAILED.search(text):
+        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+        return f"{log}: {line.strip()[:160]}"
+    return None
+
+
+def cost_text(text, clocks):
+    """CPU and time points a clock from a part's rusage, as one line of text."""
+    found = dict(COST.findall(text))
+    try:
+        seconds = float(found["Total analysis time (seconds)"])
+        accepted, rejected = int(found["Accepted timepoints"]), int(found["Rejected timepoints"])
+        iterations = int(found["Total iterations"])
+    except (KeyError, ValueError):
+        return "no rusage figures"
+    return (f"{accepted / clocks:.0f} accepted and {rejected / clocks:.0f} rejected points a clock, "
+            f"{iterations / max(accepted + rejected, 1):.2f} iterations a point, {1000 * seconds / max(iterations, 1):.2f} ms an iteration, "
+            f"{seconds / clocks:.2f} CPU-s a clock ({seconds:.0f} s)")
+
+
+def run(bench, folder, header, netlist, vcore):
+    """Write and start every part, wait for all of them, and return the failures."""
+    environment = os.environ | {"ROOT": str(ROOT), "OMP_NUM_THREADS": "1"}
+    started = {}
+    for label in codes.PARTS[bench]:
+        where = folder / label
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "run.sp").write_text(deck(label, header, netlist, vcore))
+        with open(where / "run.log", "w") as log:
+            started[label] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT,
+                                              stdin=subprocess.DEVNULL, env=environment)
+    failures = []
+    for label, process in started.items():
+        code = process.wait()
+        log = folder / label / "run.log"
+        if code != 0:
+            failures.append(f"part {label}: ngspice exited with {code}; see {log}")
+        elif reason := failure(log):
+            failures.append(f"part {label}: {reason}")
+        else:
+            print(f"cost {label}: {cost_text(log.read_text(errors='replace'), CLOCKS)}")
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=sorted(codes.PARTS))
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        vcore = float(os.environ["SIGNOFF_VCORE"])
+    except (KeyError, ValueError) as error:
+        print(f"error: the sign-off environment lacks {error}", file=sys.stderr)
+        return 1
+    for path in (header, netlist, DECK):
+        if not path.is_file():
+            print(f"error: {path} is missing", file=sys.stderr)
+            return 1
+
+    if failures := run(args.bench, folder, header, netlist, vcore):
+        for line in failures:
+            print(f"error: {line}", file=sys.stderr)
+        return 1
+    return codes.main([args.bench, "--folder", str(folder), "--vcore", str(vcore)])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,90 @@
+import os
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import parts  # noqa: E402
+
+RUSAGE = """Total analysis time (seconds) = 544.5
+Total iterations = 408000
+Accepted timepoints = 108900
+Rejected timepoints = 27225
+"""
+
+
+def fake_ngspice(folder, body):
+    """An ngspice on PATH that writes body as its log and exits as body says."""
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{body}\nEND\n" + ("exit 1\n" if "EXIT1" in body else "exit 0\n"))
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return str(folder)
+
+
+def environment(monkeypatch, tmp_path, body):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", body) + os.pathsep + os.environ["PATH"])
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.08")
+
+
+def test_deck_of_each_part():
+    plus = parts.deck("plus", "/h.spice", "/n.spice", 1.08)
+    assert ".param xin=0.8\n" in plus and ".param rail=1.08\n" in plus
+    minus = parts.deck("minus", "/h.spice", "/n.spice", 1.32)
+    assert ".param xin=-0.8\n" in minus and ".param rail=1.32\n" in minus
+    low, high = parts.deck("low", "/h", "/n", 1.2), parts.deck("high", "/h", "/n", 1.2)
+    assert ".param rail=1.15\n" in low and ".param rail=1.25\n" in high and ".param xin=0.4\n" in high
+    assert plus.index('"/h.spice"') < plus.index('"/n.spice"') < plus.index(str(parts.DECK))
+
+
+def test_cost_line():
+    line = parts.cost_text(RUSAGE, 272.25)
+    assert "400 accepted and 100 rejected points a clock" in line
+    assert "3.00 iterations a point" in line and "1.33 ms an iteration" in line and "2.00 CPU-s a clock" in line
+    assert parts.cost_text("nothing here", 272.25) == "no rusage figures"
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 9.86e-07, timestep = 6.25e-21: trouble with node \"avdd\"",
+    "Error: unknown subckt: xl1 dl1 d1 dvdd 0 sg13g2_buf_1",
+    "meas tran y1max max y1 from=15.625u to=265.625u failed!",
+    "Simulation interrupted due to error!",
+])
+def test_failed_logs(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text(f"Circuit: part\n{line}\n{RUSAGE}")
+    assert parts.failure(log)
+    log.write_text(f"Circuit: part\navdd_mw = 1.6\n{RUSAGE}")
+    assert parts.failure(log) is None
+    assert parts.failure(tmp_path / "absent.log")
+
+
+def test_a_failing_part_fails_the_bench(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path, "Circuit: part\nTimestep too small; time = 1e-6")
+    assert parts.main(["cmshift"]) == 1
+    assert "part low" in capsys.readouterr().err
+
+
+def test_an_exit_code_fails_the_bench(tmp_path, monkeypatch):
+    environment(monkeypatch, tmp_path, "Circuit: part\nEXIT1")
+    assert parts.main(["modulator"]) == 1
+
+
+def test_clean_parts_without_codes_fail(tmp_path, monkeypatch, capsys):
+    printed = "period 976.5625e-9\nrelease_clocks 16\navdd_mw = 1.6\ny1_peak_mv = 40\ny2_peak_mv = 300"
+    environment(monkeypatch, tmp_path, f"Circuit: part\n{RUSAGE}{printed}")
+    assert parts.main(["cmshift"]) == 1
+    assert "codes.txt is missing" in capsys.readouterr().err
+    assert sorted(path.name for path in (tmp_path / "run").iterdir()) == ["high", "low"]
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert parts.main(["modulator"]) == 1
