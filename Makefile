@@ -11,7 +11,7 @@ CORES ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists typ corners mc test pytest signoff clean
+.PHONY: all netlists typ corners mc preroll test pytest signoff clean
 
 all: netlists $(NOISE)
 
@@ -39,6 +39,11 @@ corners: all
 mc: all
 	signoff sim $(CONFIG) cmshift --corner tt -j $(CORES) --out $(SIM).mc
 	@cat $(SIM).mc/spec/table.md
+
+# a run straight from the operating point against one after the RST preroll, at ss_cold and ff_cold
+preroll: all
+	signoff sim $(CONFIG) preroll --corner ss_cold,ff_cold -j $(CORES) --out $(SIM).preroll
+	@cat $(SIM).preroll/spec/table.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

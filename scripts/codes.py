@@ -13,7 +13,7 @@ LEVELS = 8
 FULL_SCALE_TEST = 0.8
 
 # parts of each bench, in the order their figures are taken
-PARTS = {"modulator": ("zero", "plus", "minus"), "cmshift": ("low", "high")}
+PARTS = {"modulator": ("zero", "plus", "minus"), "cmshift": ("low", "high"), "preroll": ("direct", "reset")}
 
 # figures that each part's deck prints
 PART_FIGURES = ("avdd_mw", "y1_peak_mv", "y2_peak_mv")
@@ -161,10 +161,18 @@ def cmshift(parts):
     print(f"shift_pct_fs = {100 * abs(high - low):.6g}")
 
 
+def preroll(parts):
+    """A run straight from the operating point against one after the RST preroll, at the same input."""
+    for label in PARTS["preroll"]:
+        show(label, parts[label][0])
+    direct, reset = (sinc2_mean(parts[label][0]) for label in PARTS["preroll"])
+    print(f"diff_pct_fs = {100 * abs(direct - reset):.6g}")
+
+
 def report(bench, folder, logic_high):
     """Read every part of the bench from its own folder under folder, and print the bench's figures."""
     parts = {label: part(Path(folder) / label, logic_high) for label in PARTS[bench]}
-    {"modulator": modulator, "cmshift": cmshift}[bench](parts)
+    {"modulator": modulator, "cmshift": cmshift, "preroll": preroll}[bench](parts)
 
 
 def main(argv=None):

@@ -12,15 +12,17 @@ import codes
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "modulator.spice"
-CLOCKS = 272.25
+PREROLL = 16
 
-# input as a share of full scale, and the sensed common mode (None: the corner's vcore)
+# input as a share of full scale, sensed common mode (None: the corner's vcore), and the clock at which RST is released
 SETTINGS = {
-    "zero": (0.0, None),
-    "plus": (0.8, None),
-    "minus": (-0.8, None),
-    "low": (0.4, 1.15),
-    "high": (0.4, 1.25),
+    "zero": (0.0, None, PREROLL),
+    "plus": (0.8, None, PREROLL),
+    "minus": (-0.8, None, PREROLL),
+    "low": (0.4, 1.15, PREROLL),
+    "high": (0.4, 1.25, PREROLL),
+    "direct": (0.4, None, 0),
+    "reset": (0.4, None, PREROLL),
 }
 
 # lines of a ngspice log that make a part's results worthless
@@ -32,13 +34,14 @@ COST = re.compile(r"(Total analysis time \(seconds\)|Accepted timepoints|Rejecte
 
 
 def deck(label, header, netlist, vcore):
-    xin, rail = SETTINGS[label]
+    xin, rail, release = SETTINGS[label]
     return "\n".join([
         f"* ouro-shunt modulator, part {label}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f".param xin={xin}",
         f".param rail={vcore if rail is None else rail}",
+        f".param release={release}",
         f'.include "{DECK}"',
         ".end",
         "",
@@ -90,7 +93,8 @@ def run(bench, folder, header, netlist, vcore):
         elif reason := failure(log):
             failures.append(f"part {label}: {reason}")
         else:
-            print(f"cost {label}: {cost_text(log.read_text(errors='replace'), CLOCKS)}")
+            clocks = SETTINGS[label][2] + codes.RUN_LENGTH + 0.25
+            print(f"cost {label}: {cost_text(log.read_text(errors='replace'), clocks)}")
     return failures
 
 
