@@ -4,6 +4,9 @@
 
 * RST is released on the rise of CLK at clock 4. y1 steps by +10 mV differential a quarter
 * period into clock 6 (phase 1), so Cy2d acts at once and Cy2s dumps in each phase 2 after.
+* y2 is read near the end of each phase 1, where the comparators take it. At the end of
+* phase 2 it is not final, because the Cy2d plate at vg2 is open then and holds the charge
+* that the comparator kickback put on vg2 as it opened; it returns in phase 1.
 .param period=976.5625n
 
 * supplies and bias current
@@ -40,17 +43,16 @@ xdmid vmid 0 cap_cmim w=81.6u l=81.6u
 .control
 run
 
-* y2 before and after the step, and at the ends of the next two phases 2
+* y2 before and after the step, and near the ends of the next two phases 1
 let y2 = v(y2p) - v(y2n)
 meas tran before find y2 at=6.0546875u
 meas tran after find y2 at=6.298828125u
-meas tran dump1 find y2 at=6.787109375u
 meas tran hold2 find y2 at=7.275390625u
-meas tran dump2 find y2 at=7.763671875u
+meas tran hold3 find y2 at=8.251953125u
 let direct_mv = 1000 * (after - before)
-let step_mv = 1000 * (dump1 - after)
+let step_mv = 1000 * (hold2 - after)
 print direct_mv step_mv
-let step_mv = 1000 * (dump2 - hold2)
+let step_mv = 1000 * (hold3 - hold2)
 print step_mv
 .endc
 .end

@@ -1,160 +1,89 @@
-* OTA1 loop gain in the integrator networks of phase 2 and phase 1
-* Middlebrook double injection at the OTA outputs for the differential loops, and
-* across the cell's 1k resistor between cmfb and cmg for the CMFB loop
+* OTA1 loop gain in the modulator's integrators, phase 2 and phase 1
+.include $ROOT/netlist/int1.spice
+.include $ROOT/netlist/int2.spice
+.include $ROOT/netlist/quantizer.spice
 
-* one 8 pF bank of 1 pF units, as Cs and Ci1 in int1
-.subckt bank8 a b
-.param side=25.77u
-xc1 a b cap_cmim w={side} l={side}
-xc2 a b cap_cmim w={side} l={side}
-xc3 a b cap_cmim w={side} l={side}
-xc4 a b cap_cmim w={side} l={side}
-xc5 a b cap_cmim w={side} l={side}
-xc6 a b cap_cmim w={side} l={side}
-xc7 a b cap_cmim w={side} l={side}
-xc8 a b cap_cmim w={side} l={side}
-.ends bank8
+* Each phase has its own copy of int1, int2 and the quantizer with the clocks held static.
+* The comparators are held in reset in both, where their inputs load y2 least. With the
+* latches held in their decision the operating point did not converge beside these loops.
+* The differential loops open at int1's zero-volt output probes (Middlebrook double
+* injection), the CMFB loop across the OTA's 1k resistor between cmfb and cmg.
 
-* one DAC unit pair at a fixed code: up = 1 puts dp on vrefp and dn on vrefn in phase 2
-.subckt dacunit tp tn vrefp vrefn ph1 ph1b hi hib lo lob avdd avss
-.param side=25.77u
-xcup tp dp cap_cmim w={side} l={side}
-xcun tn dn cap_cmim w={side} l={side}
-xdsh dp dn ph1 ph1b avdd avss tgate
-xdhp dp vrefp hi hib avdd avss tgate
-xdlp dp vrefn lo lob avdd avss tgate
-xdhn dn vrefn hi hib avdd avss tgate
-xdln dn vrefp lo lob avdd avss tgate
-rdp dp vrefp 1g
-rdn dn vrefn 1g
-.ends dacunit
+* int1, int2 and the quantizer, whose latches hold code 4 (nodeset below)
+.subckt pair y1p y1n y2p y2n vrefp vrefn vcmi vinp vinn vmid
++ ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp ib1 ib2 avdd1 avdd avss
+xint1 vinp vinn vrefp vrefn vcmi y1p y1n
++ hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
++ ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db avss avdd ib1 avdd1 avss int1
+xint2 vinp vinn y1p y1n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db avss avdd ib2 avdd avss int2
+xquant y2p y2n cmp ph2d avss q1 q2 q3 q4 q5 q6 q7 q8
++ hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
++ vmid avdd avss quantizer
+xdmid vmid avss cap_cmim w=81.6u l=81.6u
 
-* int1 around the OTA, clocks static, DAC at code 4, and the y1 load of int2
-.subckt stage1 vgp vgn y1p y1n vcmi vrefp vrefn vmid ph1 ph1b ph2 ph2b avdd avss
-.param unit=9.075u
-xsip vsp bsp ph1 ph1b avdd avss tgate
-xsin vsn bsn ph1 ph1b avdd avss tgate
-xsbs bsp bsn ph2 ph2b avdd avss tgate
-xtcp tp vcmi ph1 ph1b avdd avss tgate
-xtcn tn vcmi ph1 ph1b avdd avss tgate
-xtvp tp vgp ph2 ph2b avdd avss tgate
-xtvn tn vgn ph2 ph2b avdd avss tgate
-xcsp tp bsp bank8
-xcsn tn bsn bank8
-xu1 tp tn vrefp vrefn ph1 ph1b ph2 ph2b avss avdd avdd avss dacunit
-xu2 tp tn vrefp vrefn ph1 ph1b ph2 ph2b avss avdd avdd avss dacunit
-xu3 tp tn vrefp vrefn ph1 ph1b ph2 ph2b avss avdd avdd avss dacunit
-xu4 tp tn vrefp vrefn ph1 ph1b ph2 ph2b avss avdd avdd avss dacunit
-xu5 tp tn vrefp vrefn ph1 ph1b avss avdd ph2 ph2b avdd avss dacunit
-xu6 tp tn vrefp vrefn ph1 ph1b avss avdd ph2 ph2b avdd avss dacunit
-xu7 tp tn vrefp vrefn ph1 ph1b avss avdd ph2 ph2b avdd avss dacunit
-xu8 tp tn vrefp vrefn ph1 ph1b avss avdd ph2 ph2b avdd avss dacunit
-xcip vgp y1p bank8
-xcin vgn y1n bank8
-xrsp vgp y1p avss avdd avdd avss tgate
-xrsn vgn y1n avss avdd avdd avss tgate
-xwtp tp avss cparasitic c=120f
-xwtn tn avss cparasitic c=120f
-xwbp bsp avss cparasitic c=60f
-xwbn bsn avss cparasitic c=60f
-xwvp vgp avss cparasitic c=40f
-xwvn vgn avss cparasitic c=40f
+* DC feedback around both integrators, open at every frequency of interest
+lf1p y1p xint1.vgp 1e12
+lf1n y1n xint1.vgn 1e12
+lf2p y2p xint2.vg2p 1e12
+lf2n y2n xint2.vg2n 1e12
 
-* sense lines at the common mode through Rin
-vsense vsp vsn 0
-rin vsn vcmi 5k
+* DC levels for the plates that only capacitors and open switches hold
+rbsp xint1.bsp vcmi 1g
+rbsn xint1.bsn vcmi 1g
+rbyp xint2.bysp vcmi 1g
+rbyn xint2.bysn vcmi 1g
+rydp xint2.ydp vmid 1g
+rydn xint2.ydn vmid 1g
 
-* int2 seen from y1: Cy2d into the OTA2 virtual ground, Cy2s sampling in phase 1
-xyp y1p bysp ph1 ph1b avdd avss tgate
-xyn y1n bysn ph1 ph1b avdd avss tgate
-xysh bysp bysn ph2 ph2b avdd avss tgate
-xtmp typ vmid ph1 ph1b avdd avss tgate
-xtmn tyn vmid ph1 ph1b avdd avss tgate
-xtyp typ vmid ph2 ph2b avdd avss tgate
-xtyn tyn vmid ph2 ph2b avdd avss tgate
-xcys1 typ bysp cap_cmim w={unit} l={unit}
-xcys2 typ bysp cap_cmim w={unit} l={unit}
-xcys3 typ bysp cap_cmim w={unit} l={unit}
-xcys4 typ bysp cap_cmim w={unit} l={unit}
-xcys5 tyn bysn cap_cmim w={unit} l={unit}
-xcys6 tyn bysn cap_cmim w={unit} l={unit}
-xcys7 tyn bysn cap_cmim w={unit} l={unit}
-xcys8 tyn bysn cap_cmim w={unit} l={unit}
-xcyd1 vmid y1p cap_cmim w={unit} l={unit}
-xcyd2 vmid y1p cap_cmim w={unit} l={unit}
-xcyd3 vmid y1p cap_cmim w={unit} l={unit}
-xcyd4 vmid y1p cap_cmim w={unit} l={unit}
-xcyd5 vmid y1p cap_cmim w={unit} l={unit}
-xcyd6 vmid y1p cap_cmim w={unit} l={unit}
-xcyd7 vmid y1p cap_cmim w={unit} l={unit}
-xcyd8 vmid y1p cap_cmim w={unit} l={unit}
-xcyd9 vmid y1n cap_cmim w={unit} l={unit}
-xcyd10 vmid y1n cap_cmim w={unit} l={unit}
-xcyd11 vmid y1n cap_cmim w={unit} l={unit}
-xcyd12 vmid y1n cap_cmim w={unit} l={unit}
-xcyd13 vmid y1n cap_cmim w={unit} l={unit}
-xcyd14 vmid y1n cap_cmim w={unit} l={unit}
-xcyd15 vmid y1n cap_cmim w={unit} l={unit}
-xcyd16 vmid y1n cap_cmim w={unit} l={unit}
-xwyp y1p avss cparasitic c=80f
-xwyn y1n avss cparasitic c=80f
+* The SC CMFB holds its state in charge, so its node has no DC solution of its own, and
+* a .nodeset cannot hold it against rshunt. A DC-only loop through a huge inductor puts
+* cmfb where the output common mode equals vcm, as the CMFB does in steady state.
+bcm1 cms1 avss v = v(xint1.xota.vbc) + 10*((v(xint1.oy1p) + v(xint1.oy1n))/2 - v(vcmi))
+lcm1 cms1 xint1.xota.cmfb 1e12
+bcm2 cms2 avss v = v(xint2.xota.vbc) + 10*((v(xint2.oy2p) + v(xint2.oy2n))/2 - v(vmid))
+lcm2 cms2 xint2.xota.cmfb 1e12
+.ends pair
 
-* DC paths for the nodes that only capacitors hold
-rbsp bsp vcmi 1g
-rbsn bsn vcmi 1g
-rbyp bysp vmid 1g
-rbyn bysn vmid 1g
-rtp tp vcmi 1g
-rtn tn vcmi 1g
-
-* DC feedback around the integrator, open at every frequency of interest
-lfp y1p vgp 1e12
-lfn y1n vgn 1e12
-.ends stage1
-
-* supplies and references
+* supplies, bias currents, references and VCMI as in the modulator
 vdd avdd0 0 {vdd}
 rdd avdd0 avdd 1
-vhi hi 0 {vdd}
-vref1 vrp0 0 1.225
-vref2 vrn0 0 1.175
-rref1 vrp0 vrefp 100
-rref2 vrn0 vrefn 100
-vmid vmid 0 {vdd/2}
-ib2 ibias2 0 10u
-ib1 ibias1 0 10u
+vrefp refps 0 1.225
+vrefn refns 0 1.175
+rrefp refps vrefp 100
+rrefn refns vrefn 100
 vcm0 vcm0 0 1.2
-rcm2 vcm0 vcmi2 10k
-xccm2 vcmi2 0 cap_cmim w=81.65u l=81.65u
-rcm1 vcm0 vcmi1 10k
-xccm1 vcmi1 0 cap_cmim w=81.65u l=81.65u
+rcm vcm0 vcmi 10k
+xccm vcmi 0 cap_cmim w=81.65u l=81.65u
+vsen sens 0 {vcore}
+xrip sens vinp 0 rppd w=1u l=19u b=0
+xrin sens vinn 0 rppd w=1u l=19u b=0
+ib12 ib12 0 10u
+ib22 ib22 0 10u
+ib11 ib11 0 10u
+ib21 ib21 0 10u
 
-* phase 2 copy: OTA outputs oap, oan; the loop breaks between them and y1n, y1p
-xnet2 vgp2 vgn2 y1p2 y1n2 vcmi2 vrefp vrefn vmid 0 hi hi 0 avdd 0 stage1
-xph2 vgp2 vgn2 oap2 oan2 vcmi2 ibias2 0 hi hi 0 0 hi avdd 0 ota1
-vzp2 y1p2 oan2 dc 0 ac 0
-vzn2 y1n2 oap2 dc 0 ac 0
-izp2 0 y1p2 dc 0 ac 0
-izn2 0 y1n2 dc 0 ac 0
+* comparator latches at code 4, where y2 sits in DC
+.nodeset v(xa.q1)={vdd} v(xa.q2)={vdd} v(xa.q3)={vdd} v(xa.q4)={vdd} v(xa.q5)=0 v(xa.q6)=0 v(xa.q7)=0 v(xa.q8)=0
+.nodeset v(xb.q1)={vdd} v(xb.q2)={vdd} v(xb.q3)={vdd} v(xb.q4)={vdd} v(xb.q5)=0 v(xb.q6)=0 v(xb.q7)=0 v(xb.q8)=0
+
+* phase 2 copy
+vp2 p2 0 {vdd}
+xb p2y1p p2y1n p2y2p p2y2n vrefp vrefn vcmi vinp vinn p2mid
++ 0 p2 p2 0 0 p2 p2 0 0 ib12 ib22 p2dd1 avdd 0 pair
+vdd2 avdd p2dd1 0
+izp2 0 p2y1p dc 0 ac 0
+izn2 0 p2y1n dc 0 ac 0
 
 * phase 1 copy
-xnet1 vgp1 vgn1 y1p1 y1n1 vcmi1 vrefp vrefn vmid hi 0 0 hi avdd 0 stage1
-xph1 vgp1 vgn1 oap1 oan1 vcmi1 ibias1 hi 0 0 hi 0 hi avdd 0 ota1
-vzp1 y1p1 oan1 dc 0 ac 0
-vzn1 y1n1 oap1 dc 0 ac 0
-izp1 0 y1p1 dc 0 ac 0
-izn1 0 y1n1 dc 0 ac 0
+vp1 p1 0 {vdd}
+xa p1y1p p1y1n p1y2p p1y2n vrefp vrefn vcmi vinp vinn p1mid
++ p1 0 0 p1 p1 0 0 p1 0 ib11 ib21 avdd avdd 0 pair
+izp1 0 p1y1p dc 0 ac 0
+izn1 0 p1y1n dc 0 ac 0
 
-* The switched-capacitor CMFB holds its state in charge, so no DC solution exists for it.
-* A bench loop through a huge inductor sets cmfb where the output common mode equals vcm.
-bcm2 cms2 0 v = v(xph2.vbc) + 10*((v(oap2)+v(oan2))/2 - v(vcmi2))
-lcm2 cms2 xph2.cmfb 1e12
-bcm1 cms1 0 v = v(xph1.vbc) + 10*((v(oap1)+v(oan1))/2 - v(vcmi1))
-lcm1 cms1 xph1.cmfb 1e12
-
-* CMFB injection across the cell's resistor, and a replica of it to read its value
-icv xph2.cmfb xph2.cmg dc 0 ac 0
-ici 0 xph2.cmg dc 0 ac 0
+* CMFB injection across the OTA1 resistor of the phase 2 copy, and a replica to read its value
+icv xb.xint1.xota.cmfb xb.xint1.xota.cmg dc 0 ac 0
+ici 0 xb.xint1.xota.cmg dc 0 ac 0
 xrrep rrep 0 0 rppd w=1u l=3.6u
 irep 0 rrep dc 0 ac 1
 
@@ -162,16 +91,20 @@ irep 0 rrep dc 0 ac 1
 set num_threads=1
 op
 
+* OTA1 supply current, less the 10 uA that the bias sinks through its ibias diode
+let idd = 1e6*i(vdd2) - 10
+set ota1_ua = "$&idd"
+
 * differential, voltage injection
-alter vzp2 acmag=0.5
-alter vzn2 acmag=-0.5
-alter vzp1 acmag=0.5
-alter vzn1 acmag=-0.5
+alter v.xb.xint1.vprp acmag=0.5
+alter v.xb.xint1.vprn acmag=-0.5
+alter v.xa.xint1.vprp acmag=0.5
+alter v.xa.xint1.vprn acmag=-0.5
 ac dec 40 1k 2g
-alter vzp2 acmag=0
-alter vzn2 acmag=0
-alter vzp1 acmag=0
-alter vzn1 acmag=0
+alter v.xb.xint1.vprp acmag=0
+alter v.xb.xint1.vprn acmag=0
+alter v.xa.xint1.vprp acmag=0
+alter v.xa.xint1.vprn acmag=0
 
 * differential, current injection
 alter izp2 acmag=0.5
@@ -192,17 +125,17 @@ alter ici acmag=1
 ac dec 40 1k 2g
 
 * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) for each loop
-let tv2 = -(ac1.v(oan2) - ac1.v(oap2))/(ac1.v(y1p2) - ac1.v(y1n2))
-let ir2 = -(ac2.i(vzp2) - ac2.i(vzn2))
+let tv2 = -(ac1.v(xb.xint1.oy1p) - ac1.v(xb.xint1.oy1n))/(ac1.v(p2y1p) - ac1.v(p2y1n))
+let ir2 = -(ac2.i(v.xb.xint1.vprp) - ac2.i(v.xb.xint1.vprn))
 let ti2 = -ir2/(ir2 + 1)
 let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
-let tv1 = -(ac1.v(oan1) - ac1.v(oap1))/(ac1.v(y1p1) - ac1.v(y1n1))
-let ir1 = -(ac2.i(vzp1) - ac2.i(vzn1))
+let tv1 = -(ac1.v(xa.xint1.oy1p) - ac1.v(xa.xint1.oy1n))/(ac1.v(p1y1p) - ac1.v(p1y1n))
+let ir1 = -(ac2.i(v.xa.xint1.vprp) - ac2.i(v.xa.xint1.vprn))
 let ti1 = -ir1/(ir1 + 1)
 let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
 let rcm = real(ac3.v(rrep))
-let tvc = -(ac3.v(xph2.cmg) - rcm)/ac3.v(xph2.cmg)
-let irc = (ac4.v(xph2.cmfb) - ac4.v(xph2.cmg))/rcm
+let tvc = -(ac3.v(xb.xint1.xota.cmg) - rcm)/ac3.v(xb.xint1.xota.cmg)
+let irc = (ac4.v(xb.xint1.xota.cmfb) - ac4.v(xb.xint1.xota.cmg))/rcm
 let tic = -irc/(irc + 1)
 let tc = (tvc*tic - 1)/(tvc + tic + 2)
 
@@ -221,6 +154,7 @@ meas ac phc find tcph when tcdb=0
 let pm_deg = 180 + ph2
 let pm1_deg = 180 + ph1
 let cm_pm_deg = 180 + phc
-print pm_deg cm_pm_deg pm1_deg ugf_hz ugf1_hz cm_ugf_hz
+let ota1_ua = $ota1_ua
+print pm_deg cm_pm_deg pm1_deg ugf_hz ugf1_hz cm_ugf_hz ota1_ua
 .endc
 .end

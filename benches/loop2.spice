@@ -1,119 +1,92 @@
-* OTA2 loop gain in the summing network of int2, phase 1 and phase 2
-* Middlebrook double injection at the OTA outputs for the differential loop, and
-* across the cell's 1k resistor between cmfb and cmg for the CMFB loop
+* OTA2 loop gain in the modulator's integrators, phase 2 and phase 1
+.include $ROOT/netlist/int1.spice
+.include $ROOT/netlist/int2.spice
 .include $ROOT/netlist/quantizer.spice
 
-* int2 around the OTA with clocks static; y1 and the sense lines come from the bench
-.subckt stage2 vg2p vg2n y2p y2n vinp vinn y1p y1n vmid ph1 ph1b ph2 ph2b avdd avss
-.param side=9.075u
-xyp y1p bysp ph1 ph1b avdd avss tgate
-xyn y1n bysn ph1 ph1b avdd avss tgate
-xysh bysp bysn ph2 ph2b avdd avss tgate
-xtmp typ vmid ph1 ph1b avdd avss tgate
-xtmn tyn vmid ph1 ph1b avdd avss tgate
-xtvp typ vg2n ph2 ph2b avdd avss tgate
-xtvn tyn vg2p ph2 ph2b avdd avss tgate
-xcysp1 typ bysp cap_cmim w={side} l={side}
-xcysp2 typ bysp cap_cmim w={side} l={side}
-xcysp3 typ bysp cap_cmim w={side} l={side}
-xcysp4 typ bysp cap_cmim w={side} l={side}
-xcysn1 tyn bysn cap_cmim w={side} l={side}
-xcysn2 tyn bysn cap_cmim w={side} l={side}
-xcysn3 tyn bysn cap_cmim w={side} l={side}
-xcysn4 tyn bysn cap_cmim w={side} l={side}
-xcxp1 vg2p vinp cap_cmim w={side} l={side}
-xcxp2 vg2p vinp cap_cmim w={side} l={side}
-xcxp3 vg2p vinp cap_cmim w={side} l={side}
-xcxp4 vg2p vinp cap_cmim w={side} l={side}
-xcxn1 vg2n vinn cap_cmim w={side} l={side}
-xcxn2 vg2n vinn cap_cmim w={side} l={side}
-xcxn3 vg2n vinn cap_cmim w={side} l={side}
-xcxn4 vg2n vinn cap_cmim w={side} l={side}
-xcydp1 vg2p y1p cap_cmim w={side} l={side}
-xcydp2 vg2p y1p cap_cmim w={side} l={side}
-xcydp3 vg2p y1p cap_cmim w={side} l={side}
-xcydp4 vg2p y1p cap_cmim w={side} l={side}
-xcydp5 vg2p y1p cap_cmim w={side} l={side}
-xcydp6 vg2p y1p cap_cmim w={side} l={side}
-xcydp7 vg2p y1p cap_cmim w={side} l={side}
-xcydp8 vg2p y1p cap_cmim w={side} l={side}
-xcydn1 vg2n y1n cap_cmim w={side} l={side}
-xcydn2 vg2n y1n cap_cmim w={side} l={side}
-xcydn3 vg2n y1n cap_cmim w={side} l={side}
-xcydn4 vg2n y1n cap_cmim w={side} l={side}
-xcydn5 vg2n y1n cap_cmim w={side} l={side}
-xcydn6 vg2n y1n cap_cmim w={side} l={side}
-xcydn7 vg2n y1n cap_cmim w={side} l={side}
-xcydn8 vg2n y1n cap_cmim w={side} l={side}
-xcip vg2p y2p cap_cmim w={side} l={side}
-xcin vg2n y2n cap_cmim w={side} l={side}
-xrsp vg2p y2p avss avdd avdd avss tgate
-xrsn vg2n y2n avss avdd avdd avss tgate
-xwvp vg2p avss cparasitic c=30f
-xwvn vg2n avss cparasitic c=30f
-xwyp y1p avss cparasitic c=80f
-xwyn y1n avss cparasitic c=80f
-xwop y2p avss cparasitic c=60f
-xwon y2n avss cparasitic c=60f
+* Each phase has its own copy of int1, int2 and the quantizer with the clocks held static.
+* The comparators are held in reset in both, where their inputs load y2 least. With the
+* latches held in their decision the operating point did not converge beside these loops.
+* The differential loops open at int2's zero-volt output probes (Middlebrook double
+* injection), the CMFB loop across the OTA's 1k resistor between cmfb and cmg.
 
-* DC paths for the nodes that only capacitors hold
-rbyp bysp y1p 1g
-rbyn bysn y1n 1g
-rtyp typ vmid 1g
-rtyn tyn vmid 1g
+* int1, int2 and the quantizer, whose latches hold code 4 (nodeset below)
+.subckt pair y1p y1n y2p y2n vrefp vrefn vcmi vinp vinn vmid
++ ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp ib1 ib2 avdd2 avdd avss
+xint1 vinp vinn vrefp vrefn vcmi y1p y1n
++ hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
++ ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db avss avdd ib1 avdd avss int1
+xint2 vinp vinn y1p y1n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db avss avdd ib2 avdd2 avss int2
+xquant y2p y2n cmp ph2d avss q1 q2 q3 q4 q5 q6 q7 q8
++ hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
++ vmid avdd avss quantizer
+xdmid vmid avss cap_cmim w=81.6u l=81.6u
 
-* DC feedback around the integrator, open at every frequency of interest
-lfp y2p vg2p 1e12
-lfn y2n vg2n 1e12
-.ends stage2
+* DC feedback around both integrators, open at every frequency of interest
+lf1p y1p xint1.vgp 1e12
+lf1n y1n xint1.vgn 1e12
+lf2p y2p xint2.vg2p 1e12
+lf2n y2n xint2.vg2n 1e12
 
-* supplies, y1 as OTA1 holds it, sense lines at the rail through Rin
+* DC levels for the plates that only capacitors and open switches hold
+rbsp xint1.bsp vcmi 1g
+rbsn xint1.bsn vcmi 1g
+rbyp xint2.bysp vcmi 1g
+rbyn xint2.bysn vcmi 1g
+rydp xint2.ydp vmid 1g
+rydn xint2.ydn vmid 1g
+
+* The SC CMFB holds its state in charge, so its node has no DC solution of its own, and
+* a .nodeset cannot hold it against rshunt. A DC-only loop through a huge inductor puts
+* cmfb where the output common mode equals vcm, as the CMFB does in steady state.
+bcm1 cms1 avss v = v(xint1.xota.vbc) + 10*((v(xint1.oy1p) + v(xint1.oy1n))/2 - v(vcmi))
+lcm1 cms1 xint1.xota.cmfb 1e12
+bcm2 cms2 avss v = v(xint2.xota.vbc) + 10*((v(xint2.oy2p) + v(xint2.oy2n))/2 - v(vmid))
+lcm2 cms2 xint2.xota.cmfb 1e12
+.ends pair
+
+* supplies, bias currents, references and VCMI as in the modulator
 vdd avdd0 0 {vdd}
 rdd avdd0 avdd 1
-vhi hi 0 {vdd}
-vy1 y1s 0 1.2
-ry1p y1s y1p 100
-ry1n y1s y1n 100
-vin vins 0 {vcore}
-rinp vins vinp 5k
-rinn vins vinn 5k
-ib2 ibias2 0 10u
-ib1 ibias1 0 10u
+vrefp refps 0 1.225
+vrefn refns 0 1.175
+rrefp refps vrefp 100
+rrefn refns vrefn 100
+vcm0 vcm0 0 1.2
+rcm vcm0 vcmi 10k
+xccm vcmi 0 cap_cmim w=81.65u l=81.65u
+vsen sens 0 {vcore}
+xrip sens vinp 0 rppd w=1u l=19u b=0
+xrin sens vinn 0 rppd w=1u l=19u b=0
+ib12 ib12 0 10u
+ib22 ib22 0 10u
+ib11 ib11 0 10u
+ib21 ib21 0 10u
 
-* phase 2 copy: OTA outputs oap, oan; the loop breaks between them and y2n, y2p
-xnet2 vg2p2 vg2n2 y2p2 y2n2 vinp vinn y1p y1n vmid2 0 hi hi 0 avdd 0 stage2
-xph2 vg2p2 vg2n2 oap2 oan2 vmid2 ibias2 0 hi hi 0 0 hi avdo2 0 ota2
-vdo2 avdd avdo2 0
-xq2 y2p2 y2n2 0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qba1 qba2 qba3 qba4 qba5 qba6 qba7 qba8 vmid2 avdd 0 quantizer
-xdmid2 vmid2 0 cap_cmim w=81.6u l=81.6u
-vzp2 y2p2 oan2 dc 0 ac 0
-vzn2 y2n2 oap2 dc 0 ac 0
-izp2 0 y2p2 dc 0 ac 0
-izn2 0 y2n2 dc 0 ac 0
+* comparator latches at code 4, where y2 sits in DC
+.nodeset v(xa.q1)={vdd} v(xa.q2)={vdd} v(xa.q3)={vdd} v(xa.q4)={vdd} v(xa.q5)=0 v(xa.q6)=0 v(xa.q7)=0 v(xa.q8)=0
+.nodeset v(xb.q1)={vdd} v(xb.q2)={vdd} v(xb.q3)={vdd} v(xb.q4)={vdd} v(xb.q5)=0 v(xb.q6)=0 v(xb.q7)=0 v(xb.q8)=0
+
+* phase 2 copy
+vp2 p2 0 {vdd}
+xb p2y1p p2y1n p2y2p p2y2n vrefp vrefn vcmi vinp vinn p2mid
++ 0 p2 p2 0 0 p2 p2 0 0 ib12 ib22 p2dd2 avdd 0 pair
+vdd2 avdd p2dd2 0
+izp2 0 p2y2p dc 0 ac 0
+izn2 0 p2y2n dc 0 ac 0
 
 * phase 1 copy
-xnet1 vg2p1 vg2n1 y2p1 y2n1 vinp vinn y1p y1n vmid1 hi 0 0 hi avdd 0 stage2
-xph1 vg2p1 vg2n1 oap1 oan1 vmid1 ibias1 hi 0 0 hi 0 hi avdo1 0 ota2
-vdo1 avdd avdo1 0
-xq1 y2p1 y2n1 0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qbb1 qbb2 qbb3 qbb4 qbb5 qbb6 qbb7 qbb8 vmid1 avdd 0 quantizer
-xdmid1 vmid1 0 cap_cmim w=81.6u l=81.6u
-vzp1 y2p1 oan1 dc 0 ac 0
-vzn1 y2n1 oap1 dc 0 ac 0
-izp1 0 y2p1 dc 0 ac 0
-izn1 0 y2n1 dc 0 ac 0
+vp1 p1 0 {vdd}
+xa p1y1p p1y1n p1y2p p1y2n vrefp vrefn vcmi vinp vinn p1mid
++ p1 0 0 p1 p1 0 0 p1 0 ib11 ib21 p1dd2 avdd 0 pair
+vdd1 avdd p1dd2 0
+izp1 0 p1y2p dc 0 ac 0
+izn1 0 p1y2n dc 0 ac 0
 
-* The switched-capacitor CMFB holds its state in charge, so no DC solution exists for it.
-* A bench loop through a huge inductor sets cmfb where the output common mode equals vcm.
-bcm2 cms2 0 v = v(xph2.vbc) + 10*((v(oap2)+v(oan2))/2 - v(vmid2))
-lcm2 cms2 xph2.cmfb 1e12
-bcm1 cms1 0 v = v(xph1.vbc) + 10*((v(oap1)+v(oan1))/2 - v(vmid1))
-lcm1 cms1 xph1.cmfb 1e12
-
-* CMFB injection across the cell's resistor, and a replica of it to read its value
-icv2 xph2.cmfb xph2.cmg dc 0 ac 0
-ici2 0 xph2.cmg dc 0 ac 0
-icv1 xph1.cmfb xph1.cmg dc 0 ac 0
-ici1 0 xph1.cmg dc 0 ac 0
+* CMFB injection across each OTA2 resistor, and a replica to read its value
+icv2 xb.xint2.xota.cmfb xb.xint2.xota.cmg dc 0 ac 0
+ici2 0 xb.xint2.xota.cmg dc 0 ac 0
+icv1 xa.xint2.xota.cmfb xa.xint2.xota.cmg dc 0 ac 0
+ici1 0 xa.xint2.xota.cmg dc 0 ac 0
 xrrep rrep 0 0 rppd w=1u l=3.6u
 irep 0 rrep dc 0 ac 1
 
@@ -121,22 +94,22 @@ irep 0 rrep dc 0 ac 1
 set num_threads=1
 op
 
-* OTA supply current without the 10 uA that the bias sinks through its ibias diode
-let idd = 1e6 * (max(i(vdo1), i(vdo2)) - 10u)
+* OTA2 supply current, less the 10 uA that the bias sinks through its ibias diode
+let idd = 1e6*max(i(vdd1), i(vdd2)) - 10
 set ota2_ua = "$&idd"
 
-* voltage injection, differential at the outputs and at the CMFB resistor
-alter vzp2 acmag=0.5
-alter vzn2 acmag=-0.5
-alter vzp1 acmag=0.5
-alter vzn1 acmag=-0.5
+* voltage injection, differential at the outputs and at the CMFB resistors
+alter v.xb.xint2.vprp acmag=0.5
+alter v.xb.xint2.vprn acmag=-0.5
+alter v.xa.xint2.vprp acmag=0.5
+alter v.xa.xint2.vprn acmag=-0.5
 alter icv2 acmag=1
 alter icv1 acmag=1
 ac dec 40 1k 2g
-alter vzp2 acmag=0
-alter vzn2 acmag=0
-alter vzp1 acmag=0
-alter vzn1 acmag=0
+alter v.xb.xint2.vprp acmag=0
+alter v.xb.xint2.vprn acmag=0
+alter v.xa.xint2.vprp acmag=0
+alter v.xa.xint2.vprn acmag=0
 alter icv2 acmag=0
 alter icv1 acmag=0
 
@@ -151,20 +124,20 @@ ac dec 40 1k 2g
 
 * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) for each loop
 let rcm = real(ac1.v(rrep))
-let tv2 = -(ac1.v(oan2) - ac1.v(oap2))/(ac1.v(y2p2) - ac1.v(y2n2))
-let ir2 = -(ac2.i(vzp2) - ac2.i(vzn2))
+let tv2 = -(ac1.v(xb.xint2.oy2p) - ac1.v(xb.xint2.oy2n))/(ac1.v(p2y2p) - ac1.v(p2y2n))
+let ir2 = -(ac2.i(v.xb.xint2.vprp) - ac2.i(v.xb.xint2.vprn))
 let ti2 = -ir2/(ir2 + 1)
 let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
-let tv1 = -(ac1.v(oan1) - ac1.v(oap1))/(ac1.v(y2p1) - ac1.v(y2n1))
-let ir1 = -(ac2.i(vzp1) - ac2.i(vzn1))
+let tv1 = -(ac1.v(xa.xint2.oy2p) - ac1.v(xa.xint2.oy2n))/(ac1.v(p1y2p) - ac1.v(p1y2n))
+let ir1 = -(ac2.i(v.xa.xint2.vprp) - ac2.i(v.xa.xint2.vprn))
 let ti1 = -ir1/(ir1 + 1)
 let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
-let tvc2 = -(ac1.v(xph2.cmg) - rcm)/ac1.v(xph2.cmg)
-let irc2 = (ac2.v(xph2.cmfb) - ac2.v(xph2.cmg))/rcm
+let tvc2 = -(ac1.v(xb.xint2.xota.cmg) - rcm)/ac1.v(xb.xint2.xota.cmg)
+let irc2 = (ac2.v(xb.xint2.xota.cmfb) - ac2.v(xb.xint2.xota.cmg))/rcm
 let tic2 = -irc2/(irc2 + 1)
 let tc2 = (tvc2*tic2 - 1)/(tvc2 + tic2 + 2)
-let tvc1 = -(ac1.v(xph1.cmg) - rcm)/ac1.v(xph1.cmg)
-let irc1 = (ac2.v(xph1.cmfb) - ac2.v(xph1.cmg))/rcm
+let tvc1 = -(ac1.v(xa.xint2.xota.cmg) - rcm)/ac1.v(xa.xint2.xota.cmg)
+let irc1 = (ac2.v(xa.xint2.xota.cmfb) - ac2.v(xa.xint2.xota.cmg))/rcm
 let tic1 = -irc1/(irc1 + 1)
 let tc1 = (tvc1*tic1 - 1)/(tvc1 + tic1 + 2)
 
@@ -187,9 +160,9 @@ let pm1_deg = 180 + ph1
 let pm_deg = min(pm1_deg, pm2_deg)
 let cm_pm_deg = 180 + min(phc1, phc2)
 
-* open-loop gain from the OTA's own input and output at 1 kHz, far below its first pole
-let a2 = (ac1.v(oap2) - ac1.v(oan2))/(ac1.v(vg2p2) - ac1.v(vg2n2))
-let a1 = (ac1.v(oap1) - ac1.v(oan1))/(ac1.v(vg2p1) - ac1.v(vg2n1))
+* open-loop gain from the OTA's own input to its output at 1 kHz, far below its first pole
+let a2 = (ac1.v(xb.xint2.oy2n) - ac1.v(xb.xint2.oy2p))/(ac1.v(xb.xint2.vg2p) - ac1.v(xb.xint2.vg2n))
+let a1 = (ac1.v(xa.xint2.oy2n) - ac1.v(xa.xint2.oy2p))/(ac1.v(xa.xint2.vg2p) - ac1.v(xa.xint2.vg2n))
 let dc_gain_db = min(db(a1[0]), db(a2[0]))
 let ota2_ua = $ota2_ua
 print pm_deg cm_pm_deg pm1_deg pm2_deg ugf1_hz ugf2_hz dc_gain_db ota2_ua

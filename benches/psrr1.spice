@@ -1,17 +1,19 @@
-* OTA1 differential PSRR at 1 kHz, open loop with DC-only feedback
+* OTA1 differential PSRR at 1 kHz, open loop with DC-only feedback, fed by the bias cell
 
-* supplies, bias and common mode
+* AVDD carries the AC of the second run into the bias cell and both OTAs alike
 vdd avdd0 0 dc {vdd} ac 0
 rdd avdd0 avdd 1
-ib ibias 0 10u
-vcm0 vcm0 0 1.2
-rcm vcm0 vcm 10k
-xccm vcm 0 cap_cmim w=81.65u l=81.65u
+
+* bias, with VCMI decoupled as in the modulator; OTA2 loads ib2
+xbias vcmi ib1 ib2 avdd 0 bias
+xdcm vcmi 0 cap_cmim w=81.6u l=81.6u
+xwvcm vcmi 0 cparasitic c=100f
+.nodeset v(xbias.nb)=1.0 v(xbias.pb)={vdd-1.3}
 
 * static phase 2, reset released
 vhi hi 0 {vdd}
 
-* input: DC from the outputs through huge inductors, AC from a floating source
+* OTA1 input: DC from the outputs through huge inductors, AC from a floating source
 lfp outn ip 1e12
 lfn outp in 1e12
 cip ip 0 1
@@ -19,19 +21,37 @@ cin in 0 1
 vinp inp ip dc 0 ac 0
 vinn inn in dc 0 ac 0
 
-xdut inp inn outp outn vcm ibias 0 hi hi 0 0 hi avdd 0 ota1
+xdut inp inn outp outn vcmi ib1 0 hi hi 0 0 hi avdd 0 ota1
 
 * load near the phase 2 one, 5 pF a side
 xclp outp 0 cap_cmim w=57.7u l=57.7u
 xcln outn 0 cap_cmim w=57.7u l=57.7u
 
-* The switched-capacitor CMFB has no DC solution; this bench loop sets its node.
-bcm cms 0 v = v(xdut.vbc) + 10*((v(outp)+v(outn))/2 - v(vcm))
+* OTA2 on ib2 in unity feedback at DC, its common mode at the ladder centre
+vmid vmid 0 {vdd/2}
+l2p outn2 inp2 1e12
+l2n outp2 inn2 1e12
+c2p inp2 0 1
+c2n inn2 0 1
+xota2 inp2 inn2 outp2 outn2 vmid ib2 0 hi hi 0 0 hi avdd 0 ota2
+
+* The SC CMFB holds its state in charge and has no DC solution of its own; these DC-only
+* loops put each cmfb node where the output common mode equals vcm.
+bcm cms 0 v = v(xdut.vbc) + 10*((v(outp) + v(outn))/2 - v(vcmi))
 lcm cms xdut.cmfb 1e12
+bcm2 cms2 0 v = v(xota2.vbc) + 10*((v(outp2) + v(outn2))/2 - v(vmid))
+lcm2 cms2 xota2.cmfb 1e12
+
+* start at the operating levels; some mismatch draws do not converge from zero
+.nodeset v(outp)={4*vdd/11} v(outn)={4*vdd/11} v(ip)={4*vdd/11} v(in)={4*vdd/11}
+.nodeset v(outp2)={vdd/2} v(outn2)={vdd/2} v(inp2)={vdd/2} v(inn2)={vdd/2}
 
 .control
 set num_threads=1
 op
+let off = 1000*(v(outp) - v(outn))
+set offset_mv = "$&off"
+
 alter vinp acmag=0.5
 alter vinn acmag=-0.5
 ac lin 1 1k 1k
@@ -39,12 +59,12 @@ alter vinp acmag=0
 alter vinn acmag=0
 alter vdd acmag=1
 ac lin 1 1k 1k
+
 let adm = mag(ac1.v(outp) - ac1.v(outn))
-let aps = mag(ac2.v(outp) - ac2.v(outn)) + 1e-15
+let aps = mag(ac2.v(outp) - ac2.v(outn))
 let psrr_db = db(adm/aps)
 let gain_db = db(adm)
-
-let offset_mv = 1000*(op1.v(outp) - op1.v(outn))
+let offset_mv = $offset_mv
 print psrr_db gain_db offset_mv
 .endc
 .end

@@ -10,56 +10,56 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=avdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=avdd}
 T {8u/4u: bias diode on ibias, 10 uA, unit of the tail mirror} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPB2 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPB2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l5 lab=vcn}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=avdd}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=avdd}
-T {8u/4u: copy of the bias diode, 10 uA into the nmos bias branch} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=1u l=77u model=rppd body=avss spiceprefix=X b=0 m=1}
+T {2u/4u: a quarter of the bias diode, 2.5 uA into the nmos bias branch} 340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=1u l=308u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=vcn}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=vbn}
-T {1u/77u, 20k: vcn 0.2 V above vbn keeps the sinks 0.2 V past saturation} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MND l=24u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1u/308u, 80k: vcn 0.2 V above vbn keeps the sinks 0.2 V past saturation} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MND l=24u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l11 lab=vbn}
 C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=vbn}
 C {lab_pin.sym} 1220 30 0 0 {name=l13 lab=avss}
 C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=avss}
-T {8u/24u: unit of the sinks, 10 uA} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MPR l=12u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2u/24u: unit of the sinks, 2.5 uA} 1140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MPR l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l15 lab=vbp}
 C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vbp}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=avdd}
 C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=avdd}
-T {16u/12u: quarter of a top source, 10 uA, sets vbp} 1540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R2 w=1u l=116u model=rppd body=avss spiceprefix=X b=0 m=1}
+T {4u/12u: unit of the top sources, 2.5 uA, sets vbp} 1540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R2 w=1u l=464u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l19 lab=vbp}
 C {lab_pin.sym} 2000 30 0 0 {name=l20 lab=vcp}
-T {1u/116u, 30k: vcp 0.3 V below vbp keeps the top sources saturated} 1940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=MNB3 l=24u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1u/464u, 120k: vcp 0.3 V below vbp keeps the top sources saturated} 1940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=MNB3 l=24u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l21 lab=vcp}
 C {lab_pin.sym} -20 240 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 20 270 0 0 {name=l23 lab=avss}
 C {lab_pin.sym} 20 240 0 0 {name=l24 lab=avss}
-T {8u/24u: copy of the sink unit, 10 uA} -60 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 240 0 0 {name=MPV l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2u/24u: copy of the sink unit, 2.5 uA} -60 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 240 0 0 {name=MPV l=1u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l25 lab=vbc}
 C {lab_pin.sym} 380 240 0 0 {name=l26 lab=vbc}
 C {lab_pin.sym} 420 210 0 0 {name=l27 lab=avdd}
 C {lab_pin.sym} 420 240 0 0 {name=l28 lab=avdd}
-T {5u/1u: third of the CMFB tail, 10 uA, sets the CMFB target vbc} 340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 240 0 0 {name=MNB4 l=24u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1.25u/1u: at the density of MPT1, 2.5 uA, sets the CMFB target vbc} 340 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 240 0 0 {name=MNB4 l=24u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 210 0 0 {name=l29 lab=vbc}
 C {lab_pin.sym} 780 240 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 820 270 0 0 {name=l31 lab=avss}
 C {lab_pin.sym} 820 240 0 0 {name=l32 lab=avss}
-T {8u/24u: copy of the sink unit, 10 uA} 740 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 240 0 0 {name=MPT0 l=4u w=152u ng=19 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2u/24u: copy of the sink unit, 2.5 uA} 740 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 240 0 0 {name=MPT0 l=4u w=120u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} 1180 240 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} 1220 210 0 0 {name=l35 lab=avdd}
 C {lab_pin.sym} 1220 240 0 0 {name=l36 lab=avdd}
-T {152u/4u, 19 units: 190 uA fixed tail, long for output resistance} 1140 290 0 0 0.2 0.2 {}
+T {120u/4u, 15 units: 150 uA fixed tail, long for output resistance} 1140 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 240 0 0 {name=MPT1 l=1u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 1580 240 0 0 {name=l38 lab=cmg}
@@ -78,46 +78,46 @@ C {lab_pin.sym} -20 480 0 0 {name=l46 lab=inn}
 C {lab_pin.sym} 20 450 0 0 {name=l47 lab=tail}
 C {lab_pin.sym} 20 480 0 0 {name=l48 lab=tail}
 T {each input about 5 pF at the virtual ground} -60 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=MN1 l=24u w=120u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=MN1 l=24u w=152u ng=76 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 450 0 0 {name=l49 lab=fn}
 C {lab_pin.sym} 380 480 0 0 {name=l50 lab=vbn}
 C {lab_pin.sym} 420 510 0 0 {name=l51 lab=avss}
 C {lab_pin.sym} 420 480 0 0 {name=l52 lab=avss}
-T {120u/24u: 150 uA, long and low gm so its flicker adds little at the input} 340 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 480 0 0 {name=MN2 l=24u w=120u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {152u/24u in 76 fingers as wide as the unit: 190 uA, more than the 180 uA tail, so a fully steered pair leaves the cascode on; long for low flicker} 340 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 480 0 0 {name=MN2 l=24u w=152u ng=76 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 450 0 0 {name=l53 lab=fp}
 C {lab_pin.sym} 780 480 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 820 510 0 0 {name=l55 lab=avss}
 C {lab_pin.sym} 820 480 0 0 {name=l56 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=MC1 l=0.45u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=MC1 l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 0 {name=l57 lab=outn}
 C {lab_pin.sym} 1180 480 0 0 {name=l58 lab=vcn}
 C {lab_pin.sym} 1220 510 0 0 {name=l59 lab=fn}
 C {lab_pin.sym} 1220 480 0 0 {name=l60 lab=avss}
-T {120u/0.45u: 40 uA, wide and minimum length for gm at the folding node, which the wide input pair loads} 1140 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 480 0 0 {name=MC2 l=0.45u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {200u/0.45u: 100 uA, wide and minimum length for gm at the folding node, which the wide input pair loads} 1140 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 480 0 0 {name=MC2 l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 450 0 0 {name=l61 lab=outp}
 C {lab_pin.sym} 1580 480 0 0 {name=l62 lab=vcn}
 C {lab_pin.sym} 1620 510 0 0 {name=l63 lab=fp}
 C {lab_pin.sym} 1620 480 0 0 {name=l64 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 480 0 0 {name=MC3 l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 480 0 0 {name=MC3 l=0.45u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 510 0 0 {name=l65 lab=outn}
 C {lab_pin.sym} 1980 480 0 0 {name=l66 lab=vcp}
 C {lab_pin.sym} 2020 450 0 0 {name=l67 lab=an}
 C {lab_pin.sym} 2020 480 0 0 {name=l68 lab=avdd}
-T {20u/0.45u: 40 uA, minimum length, only sets output resistance} 1940 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 720 0 0 {name=MC4 l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50u/0.45u: 100 uA, minimum length, only sets output resistance} 1940 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 720 0 0 {name=MC4 l=0.45u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l69 lab=outp}
 C {lab_pin.sym} -20 720 0 0 {name=l70 lab=vcp}
 C {lab_pin.sym} 20 690 0 0 {name=l71 lab=ap}
 C {lab_pin.sym} 20 720 0 0 {name=l72 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 720 0 0 {name=MP1 l=12u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 720 0 0 {name=MP1 l=12u w=160u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 750 0 0 {name=l73 lab=an}
 C {lab_pin.sym} 380 720 0 0 {name=l74 lab=vbp}
 C {lab_pin.sym} 420 690 0 0 {name=l75 lab=avdd}
 C {lab_pin.sym} 420 720 0 0 {name=l76 lab=avdd}
-T {64u/12u: 40 uA top sources, long and low gm for flicker} 340 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 720 0 0 {name=MP2 l=12u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {160u/12u in 40 fingers as wide as the unit: 100 uA top sources, over half the sink current; long and low gm for flicker} 340 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 720 0 0 {name=MP2 l=12u w=160u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 750 0 0 {name=l77 lab=ap}
 C {lab_pin.sym} 780 720 0 0 {name=l78 lab=vbp}
 C {lab_pin.sym} 820 690 0 0 {name=l79 lab=avdd}

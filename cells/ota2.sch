@@ -54,70 +54,70 @@ C {lab_pin.sym} 780 240 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 820 270 0 0 {name=l31 lab=avss}
 C {lab_pin.sym} 820 240 0 0 {name=l32 lab=avss}
 T {1u/4u: copy of the sink unit, 1 uA} 740 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 240 0 0 {name=MPT0 l=4u w=25.6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 240 0 0 {name=MPT0 l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} 1180 240 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} 1220 210 0 0 {name=l35 lab=avdd}
 C {lab_pin.sym} 1220 240 0 0 {name=l36 lab=avdd}
-T {25.6u/4u in 4 fingers: 32 uA fixed tail} 1140 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 240 0 0 {name=MPT1 l=1u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {16u/4u in 2 fingers: 20 uA fixed tail} 1140 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 240 0 0 {name=MPT1 l=1u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 1580 240 0 0 {name=l38 lab=cmg}
 C {lab_pin.sym} 1620 210 0 0 {name=l39 lab=avdd}
 C {lab_pin.sym} 1620 240 0 0 {name=l40 lab=avdd}
-T {10u/1u in 10 fingers: 10 uA CMFB share of the tail, its noise is common mode} 1540 290 0 0 0.2 0.2 {}
+T {8u/1u in 8 fingers: 8 uA CMFB share of the tail, its noise is common mode} 1540 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 240 0 0 {name=MI1 l=0.45u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l41 lab=fn}
 C {lab_pin.sym} 1980 240 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 2020 210 0 0 {name=l43 lab=tail}
 C {lab_pin.sym} 2020 240 0 0 {name=l44 lab=tail}
-T {240u/0.45u: weak inversion, 21 uA each; half or twice the width gives a lower loop bandwidth} 1940 290 0 0 0.2 0.2 {}
+T {240u/0.45u: weak inversion, 14 uA each; half or twice the width gives a lower loop bandwidth} 1940 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=MI2 l=0.45u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 0 {name=l45 lab=fp}
 C {lab_pin.sym} -20 480 0 0 {name=l46 lab=inn}
 C {lab_pin.sym} 20 450 0 0 {name=l47 lab=tail}
 C {lab_pin.sym} 20 480 0 0 {name=l48 lab=tail}
 T {errors at this input are noise-shaped, so matching and flicker do not size it} -60 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=MN1 l=4u w=23u ng=23 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=MN1 l=4u w=30u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 450 0 0 {name=l49 lab=fn}
 C {lab_pin.sym} 380 480 0 0 {name=l50 lab=vbn}
 C {lab_pin.sym} 420 510 0 0 {name=l51 lab=avss}
 C {lab_pin.sym} 420 480 0 0 {name=l52 lab=avss}
-T {23u/4u in 23 fingers: 23 uA sinks, fingers as wide as the unit} 340 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 480 0 0 {name=MN2 l=4u w=23u ng=23 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {30u/4u in 30 fingers: 30 uA sinks, more than the 28 uA tail; fingers as wide as the unit} 340 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 480 0 0 {name=MN2 l=4u w=30u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 450 0 0 {name=l53 lab=fp}
 C {lab_pin.sym} 780 480 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 820 510 0 0 {name=l55 lab=avss}
 C {lab_pin.sym} 820 480 0 0 {name=l56 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=MC1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=MC1 l=0.45u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 0 {name=l57 lab=outn}
 C {lab_pin.sym} 1180 480 0 0 {name=l58 lab=vcn}
 C {lab_pin.sym} 1220 510 0 0 {name=l59 lab=fn}
 C {lab_pin.sym} 1220 480 0 0 {name=l60 lab=avss}
-T {8u/0.45u: 2 uA, minimum length for the folding pole} 1140 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 480 0 0 {name=MC2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {64u/0.45u in 8 fingers: 16 uA, minimum length for the folding pole} 1140 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 480 0 0 {name=MC2 l=0.45u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 450 0 0 {name=l61 lab=outp}
 C {lab_pin.sym} 1580 480 0 0 {name=l62 lab=vcn}
 C {lab_pin.sym} 1620 510 0 0 {name=l63 lab=fp}
 C {lab_pin.sym} 1620 480 0 0 {name=l64 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 480 0 0 {name=MC3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 480 0 0 {name=MC3 l=0.45u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 510 0 0 {name=l65 lab=outn}
 C {lab_pin.sym} 1980 480 0 0 {name=l66 lab=vcp}
 C {lab_pin.sym} 2020 450 0 0 {name=l67 lab=an}
 C {lab_pin.sym} 2020 480 0 0 {name=l68 lab=avdd}
-T {4u/0.45u: 2 uA, minimum length} 1940 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 720 0 0 {name=MC4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {32u/0.45u in 8 fingers: 16 uA, minimum length} 1940 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 720 0 0 {name=MC4 l=0.45u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l69 lab=outp}
 C {lab_pin.sym} -20 720 0 0 {name=l70 lab=vcp}
 C {lab_pin.sym} 20 690 0 0 {name=l71 lab=ap}
 C {lab_pin.sym} 20 720 0 0 {name=l72 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 720 0 0 {name=MP1 l=4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 720 0 0 {name=MP1 l=4u w=32u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 750 0 0 {name=l73 lab=an}
 C {lab_pin.sym} 380 720 0 0 {name=l74 lab=vbp}
 C {lab_pin.sym} 420 690 0 0 {name=l75 lab=avdd}
 C {lab_pin.sym} 420 720 0 0 {name=l76 lab=avdd}
-T {4u/4u in 2 fingers: 2 uA top sources, also the output pull-up slew current} 340 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 720 0 0 {name=MP2 l=4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {32u/4u in 16 fingers: 16 uA top sources, which also source the y2 ramp} 340 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 720 0 0 {name=MP2 l=4u w=32u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 750 0 0 {name=l77 lab=ap}
 C {lab_pin.sym} 780 720 0 0 {name=l78 lab=vbp}
 C {lab_pin.sym} 820 690 0 0 {name=l79 lab=avdd}

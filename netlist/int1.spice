@@ -9,13 +9,20 @@
 * input sampling, bottom plates on the delayed phases
 xsip vinp bsp ph1d ph1db avdd avss tgate
 xsin vinn bsn ph1d ph1db avdd avss tgate
-xsbs bsp bsn ph2d ph2db avdd avss tgate
+xsbs1 bsp bsn ph2d ph2db avdd avss tgate
+xsbs2 bsp bsn ph2d ph2db avdd avss tgate
 
 * top plates of Cs and the DAC, VCMI in phase 1 and virtual ground in phase 2
 xtcp tp vcmi ph1 ph1b avdd avss tgate
 xtcn tn vcmi ph1 ph1b avdd avss tgate
-xtvp tp vgp ph2 ph2b avdd avss tgate
-xtvn tn vgn ph2 ph2b avdd avss tgate
+xtvp1 tp vgp ph2 ph2b avdd avss tgate
+xtvp2 tp vgp ph2 ph2b avdd avss tgate
+xtvp3 tp vgp ph2 ph2b avdd avss tgate
+xtvp4 tp vgp ph2 ph2b avdd avss tgate
+xtvn1 tn vgn ph2 ph2b avdd avss tgate
+xtvn2 tn vgn ph2 ph2b avdd avss tgate
+xtvn3 tn vgn ph2 ph2b avdd avss tgate
+xtvn4 tn vgn ph2 ph2b avdd avss tgate
 
 * Cs, p side
 xcsp1 tp bsp cap_cmim w={side} l={side}
@@ -110,7 +117,12 @@ xdhn8 dn8 vrefn hi8 hib8 avdd avss tgate
 xdln8 dn8 vrefp lo8 lob8 avdd avss tgate
 
 * OTA1; its outn is y1p, so Ci1 from vgp to y1p closes the loop
-xota vgp vgn y1n y1p vcmi ibias ph1 ph1b ph2 ph2b rst rstb avdd avss ota1
+xota vgp vgn oy1n oy1p vcmi ibias ph1 ph1b ph2 ph2b rst rstb avdd avss ota1
+
+* Zero-volt probes between the OTA outputs and y1, shorts in every analysis but the loop
+* benches, which open the loop through them: no other cut exists outside the subcircuit.
+vprp y1p oy1p 0
+vprn y1n oy1n 0
 
 * Ci1, p side
 xcip1 vgp y1p cap_cmim w={side} l={side}

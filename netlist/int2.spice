@@ -35,28 +35,37 @@ xcxn2 vg2n vinn cap_cmim w={side} l={side}
 xcxn3 vg2n vinn cap_cmim w={side} l={side}
 xcxn4 vg2n vinn cap_cmim w={side} l={side}
 
-* Cy2d, unswitched from y1
-xcydp1 vg2p y1p cap_cmim w={side} l={side}
-xcydp2 vg2p y1p cap_cmim w={side} l={side}
-xcydp3 vg2p y1p cap_cmim w={side} l={side}
-xcydp4 vg2p y1p cap_cmim w={side} l={side}
-xcydp5 vg2p y1p cap_cmim w={side} l={side}
-xcydp6 vg2p y1p cap_cmim w={side} l={side}
-xcydp7 vg2p y1p cap_cmim w={side} l={side}
-xcydp8 vg2p y1p cap_cmim w={side} l={side}
-xcydn1 vg2n y1n cap_cmim w={side} l={side}
-xcydn2 vg2n y1n cap_cmim w={side} l={side}
-xcydn3 vg2n y1n cap_cmim w={side} l={side}
-xcydn4 vg2n y1n cap_cmim w={side} l={side}
-xcydn5 vg2n y1n cap_cmim w={side} l={side}
-xcydn6 vg2n y1n cap_cmim w={side} l={side}
-xcydn7 vg2n y1n cap_cmim w={side} l={side}
-xcydn8 vg2n y1n cap_cmim w={side} l={side}
+* Cy2d from y1. Its vg2 plate is connected only while ph1d is high, so the settling y1 does
+* not see vg2 move in phase 2, and Cy2d delivers its charge in phase 1, before the decision.
+* The switch opens after the decision while vg2 is quiet, and it sits at the virtual ground,
+* where its charge injection does not depend on y1.
+xydp ydp vg2p ph1d ph1db avdd avss tgate
+xydn ydn vg2n ph1d ph1db avdd avss tgate
+xcydp1 ydp y1p cap_cmim w={side} l={side}
+xcydp2 ydp y1p cap_cmim w={side} l={side}
+xcydp3 ydp y1p cap_cmim w={side} l={side}
+xcydp4 ydp y1p cap_cmim w={side} l={side}
+xcydp5 ydp y1p cap_cmim w={side} l={side}
+xcydp6 ydp y1p cap_cmim w={side} l={side}
+xcydp7 ydp y1p cap_cmim w={side} l={side}
+xcydp8 ydp y1p cap_cmim w={side} l={side}
+xcydn1 ydn y1n cap_cmim w={side} l={side}
+xcydn2 ydn y1n cap_cmim w={side} l={side}
+xcydn3 ydn y1n cap_cmim w={side} l={side}
+xcydn4 ydn y1n cap_cmim w={side} l={side}
+xcydn5 ydn y1n cap_cmim w={side} l={side}
+xcydn6 ydn y1n cap_cmim w={side} l={side}
+xcydn7 ydn y1n cap_cmim w={side} l={side}
+xcydn8 ydn y1n cap_cmim w={side} l={side}
 
 * OTA2; its outn is y2p, and Ci2 from vg2p to y2p closes the loop
-xota vg2p vg2n y2n y2p vmid ibias ph1 ph1b ph2 ph2b rst rstb avdd avss ota2
+xota vg2p vg2n oy2n oy2p vmid ibias ph1 ph1b ph2 ph2b rst rstb avdd avss ota2
 xcip vg2p y2p cap_cmim w={side} l={side}
 xcin vg2n y2n cap_cmim w={side} l={side}
+
+* zero-volt probes for the loop benches, as in int1
+vprp y2p oy2p 0
+vprn y2n oy2n 0
 
 * reset across Ci2
 xrsp vg2p y2p rst rstb avdd avss tgate
