@@ -11,4 +11,5 @@ y2 then settles in phase 1, before the decision at the fall of PH1, to the same 
 With Cy2d switched and the old ota1, settle read 157 ns at ss_hot, a single exponential with a 21 ns time constant.
 The rest was the switch resistance of note 11: the top-plate switch carries the 16 pF of Cs and the DAC, so it became three transmission gates in parallel and the bottom-plate short two, which gave 124 ns at ss_hot.
 ota1 then lost gm to the sinks that carry the whole tail (see 14), and settle read 144 ns, and 141 ns with a fourth top-plate switch.
-More ota1 current would not fit the power row: the analog supply current grows by about 55 uA in ota1 and 12 uA in ota2 at tt, on top of the 503 uA of the modulator before.
+More ota1 current would not fit the power row.
+At tt the supply current grows by about 70 uA in ota1 and 14 uA in ota2 (loop1 and loop2 with a 10 uA bias), so the modulator's 503 uA become about 590 uA with the bias cell's 10.5 uA, or about 1.95 mW at 3.3 V.

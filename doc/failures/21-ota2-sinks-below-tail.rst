@@ -7,5 +7,5 @@ With sinks below the tail a fully steered pair also starves one cascode, as in o
 
 ota2 now has 30 uA sinks and 16 uA top sources, which leaves a 28 uA tail (20 uA fixed and about 8 uA from the CMFB).
 The output branches can source and sink 14 uA a side at full steering, and the cascodes were widened with the current to keep their gate voltages.
-The cell draws about 60 uA besides its 10 uA ibias diode (loop2, schematic), against 48 uA before.
+The cell draws 63.5 uA besides its 10 uA ibias diode at tt (loop2, schematic), against 49.4 uA before.
 The tail is lower than before, so the loop bandwidth falls, but with Cy2d switched (see 17) the second integrator only has to settle before the decision at the end of phase 1.
