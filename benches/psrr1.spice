@@ -1,10 +1,10 @@
 * OTA1 differential PSRR at 1 kHz, open loop with DC-only feedback, fed by the bias cell
 
-* AVDD carries the AC of the second run into the bias cell and both OTAs alike
+* AVDD carries the AC of the second run into the bias cell and OTA1 alike
 vdd avdd0 0 dc {vdd} ac 0
 rdd avdd0 avdd 1
 
-* bias, with VCMI decoupled as in the modulator; OTA2 loads ib2
+* bias, with VCMI decoupled as in the modulator
 xbias vcmi ib1 ib2 avdd 0 bias
 xdcm vcmi 0 cap_cmim w=81.6u l=81.6u
 xwvcm vcmi 0 cparasitic c=100f
@@ -27,24 +27,20 @@ xdut inp inn outp outn vcmi ib1 0 hi hi 0 0 hi avdd 0 ota1
 xclp outp 0 cap_cmim w=57.7u l=57.7u
 xcln outn 0 cap_cmim w=57.7u l=57.7u
 
-* OTA2 on ib2 in unity feedback at DC, its common mode at the ladder centre
-vmid vmid 0 {vdd/2}
-l2p outn2 inp2 1e12
-l2n outp2 inn2 1e12
-c2p inp2 0 1
-c2n inn2 0 1
-xota2 inp2 inn2 outp2 outn2 vmid ib2 0 hi hi 0 0 hi avdd 0 ota2
+* OTA2's ibias input on ib2: its diode and the mirror gates it drives
+xd2 ib2 ib2 avdd avdd sg13_hv_pmos w=8u l=4u ng=1
+xb2 0 ib2 avdd avdd sg13_hv_pmos w=0.75u l=4u ng=1
+xt2 0 ib2 avdd avdd sg13_hv_pmos w=16u l=4u ng=2
 
-* The SC CMFB holds its state in charge and has no DC solution of its own; these DC-only
-* loops put each cmfb node where the output common mode equals vcm.
+* The SC CMFB holds its state in charge and has no DC solution of its own; this DC-only
+* loop puts the cmfb node where the output common mode equals vcm.
 bcm cms 0 v = v(xdut.vbc) + 10*((v(outp) + v(outn))/2 - v(vcmi))
 lcm cms xdut.cmfb 1e12
-bcm2 cms2 0 v = v(xota2.vbc) + 10*((v(outp2) + v(outn2))/2 - v(vmid))
-lcm2 cms2 xota2.cmfb 1e12
 
 * start at the operating levels; some mismatch draws do not converge from zero
 .nodeset v(outp)={4*vdd/11} v(outn)={4*vdd/11} v(ip)={4*vdd/11} v(in)={4*vdd/11}
-.nodeset v(outp2)={vdd/2} v(outn2)={vdd/2} v(inp2)={vdd/2} v(inn2)={vdd/2}
+.nodeset v(vcmi)={4*vdd/11} v(ib1)={vdd-1.3} v(ib2)={vdd-1.3} v(xdut.tail)={4*vdd/11+0.6}
+.nodeset v(xdut.cmfb)={vdd-1} v(xdut.cmg)={vdd-1} v(cms)={vdd-1}
 
 .control
 set num_threads=1
