@@ -12,7 +12,9 @@ xsin vinn bsn ph1d ph1db avdd avss tgate
 xsbs1 bsp bsn ph2d ph2db avdd avss tgate
 xsbs2 bsp bsn ph2d ph2db avdd avss tgate
 
-* top plates of Cs and the DAC, VCMI in phase 1 and virtual ground in phase 2
+* top plates of Cs and the DAC, VCMI in phase 1 and virtual ground in phase 2. The phase 2
+* switch is four gates and the bottom-plate short two, because their resistance with the
+* 16 pF of Cs and the DAC adds to the settling time constant.
 xtcp tp vcmi ph1 ph1b avdd avss tgate
 xtcn tn vcmi ph1 ph1b avdd avss tgate
 xtvp1 tp vgp ph2 ph2b avdd avss tgate
