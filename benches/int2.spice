@@ -32,7 +32,7 @@ vinn vinns 0 {vcore}
 rinp vinps vinp 5k
 rinn vinns vinn 5k
 
-xint2 vinp vinn y1p y1n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rsta rstab ibias avdd 0 int2
+xint2 vinp vinn y1p y1n y2p y2n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rsta rstab ibias avdd 0 int2
 xquant y2p y2n cmp ph2d rsta q1 q2 q3 q4 q5 q6 q7 q8
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
 + vmid avdd 0 quantizer

@@ -65,10 +65,10 @@ xdrv6 0 hi ph2d rst hi6 hib6 lo6 lob6 avdd 0 dacdrv
 xdrv7 0 hi ph2d rst hi7 hib7 lo7 lob7 avdd 0 dacdrv
 xdrv8 0 hi ph2d rst hi8 hib8 lo8 lob8 avdd 0 dacdrv
 
-xint1 vip vin vrefp vrefn vcmi y1p y1n
+xint1 vip vin vrefp vrefn vcmi y1p y1n y1p y1n
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
 + ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ib1 avdd 0 int1
-xint2 vip vin y1p y1n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ib2 avdd 0 int2
+xint2 vip vin y1p y1n y2p y2n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ib2 avdd 0 int2
 xquant y2p y2n cmp ph2d rst c1 c2 c3 c4 c5 c6 c7 c8
 + qhi1 qhib1 qlo1 qlob1 qhi2 qhib2 qlo2 qlob2 qhi3 qhib3 qlo3 qlob3 qhi4 qhib4 qlo4 qlob4 qhi5 qhib5 qlo5 qlob5 qhi6 qhib6 qlo6 qlob6 qhi7 qhib7 qlo7 qlob7 qhi8 qhib8 qlo8 qlob8
 + vmid avdd 0 quantizer

@@ -8,17 +8,11 @@ vfull full 0 {vdd}
 
 xdut vcmi ib1 ib2 avdd 0 bias
 
-* OTA1 ibias input: diode and the mirror gates it drives, mirror drains at avss
+* both OTAs as the bias loads, held in reset with their inputs on vcmi
 vsense1 ld1 ib1 0
-xd1 ld1 ld1 avdd avdd sg13_hv_pmos w=8u l=4u ng=1
-xb1 0 ld1 avdd avdd sg13_hv_pmos w=8u l=4u ng=1
-xt1 0 ld1 avdd avdd sg13_hv_pmos w=152u l=4u ng=19
-
-* OTA2 ibias input
 vsense2 ld2 ib2 0
-xd2 ld2 ld2 avdd avdd sg13_hv_pmos w=8u l=4u ng=1
-xb2 0 ld2 avdd avdd sg13_hv_pmos w=0.75u l=4u ng=1
-xt2 0 ld2 avdd avdd sg13_hv_pmos w=25.6u l=4u ng=4
+xota1 vcmi vcmi o1p o1n vcmi ld1 0 avdd 0 avdd avdd 0 avdd 0 ota1
+xota2 vcmi vcmi o2p o2n vcmi ld2 0 avdd 0 avdd avdd 0 avdd 0 ota2
 
 * vcmi decoupling, 10 pF
 xcm vcmi 0 cap_cmim w=81.65u l=81.65u

@@ -1,5 +1,5 @@
 * First integrator: bottom-plate sampler, eight-unit DAC switches, OTA1 and Ci1; the DAC drivers sit in the quantizer
-.subckt int1 vinp vinn vrefp vrefn vcmi y1p y1n
+.subckt int1 vinp vinn vrefp vrefn vcmi y1p y1n o1p o1n
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
 + ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ibias avdd avss
 
@@ -118,13 +118,10 @@ xdlp8 dp8 vrefn lo8 lob8 avdd avss tgate
 xdhn8 dn8 vrefn hi8 hib8 avdd avss tgate
 xdln8 dn8 vrefp lo8 lob8 avdd avss tgate
 
-* OTA1; its outn is y1p, so Ci1 from vgp to y1p closes the loop
-xota vgp vgn oy1n oy1p vcmi ibias ph1 ph1b ph2 ph2b rst rstb avdd avss ota1
-
-* Zero-volt probes between the OTA outputs and y1, shorts in every analysis but the loop
-* benches, which open the loop through them: no other cut exists outside the subcircuit.
-vprp y1p oy1p 0
-vprn y1n oy1n 0
+* OTA1; its outn is y1p, so Ci1 from vgp to y1p closes the loop. The OTA outputs are brought
+* out as o1p and o1n apart from y1p and y1n, which the level above joins to them, so that a
+* loop bench can open the loop between the two.
+xota vgp vgn o1n o1p vcmi ibias ph1 ph1b ph2 ph2b rst rstb avdd avss ota1
 
 * Ci1, p side
 xcip1 vgp y1p cap_cmim w={side} l={side}

@@ -1,5 +1,5 @@
 * Second integrator: sums x, 2 u1 and the running sum of u1 at its own input
-.subckt int2 vinp vinn y1p y1n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ibias avdd avss
+.subckt int2 vinp vinn y1p y1n y2p y2n o2p o2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ibias avdd avss
 
 * 125 fF unit, 82 um2: Ci2 is one unit, Cx2 four, Cy2d eight and Cy2s four
 .param side=9.075u
@@ -58,14 +58,11 @@ xcydn6 ydn y1n cap_cmim w={side} l={side}
 xcydn7 ydn y1n cap_cmim w={side} l={side}
 xcydn8 ydn y1n cap_cmim w={side} l={side}
 
-* OTA2; its outn is y2p, and Ci2 from vg2p to y2p closes the loop
-xota vg2p vg2n oy2n oy2p vmid ibias ph1 ph1b ph2 ph2b rst rstb avdd avss ota2
+* OTA2; its outn is y2p, and Ci2 from vg2p to y2p closes the loop. As in int1, the outputs
+* o2p and o2n are joined to y2p and y2n by the level above.
+xota vg2p vg2n o2n o2p vmid ibias ph1 ph1b ph2 ph2b rst rstb avdd avss ota2
 xcip vg2p y2p cap_cmim w={side} l={side}
 xcin vg2n y2n cap_cmim w={side} l={side}
-
-* zero-volt probes for the loop benches, as in int1
-vprp y2p oy2p 0
-vprn y2n oy2n 0
 
 * reset across Ci2
 xrsp vg2p y2p rst rstb avdd avss tgate

@@ -11,10 +11,10 @@ xbias vcmi ib1 ib2 avdd avss bias
 xclk clk rst ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp rsta rstab dvdd avdd avss clkgen
 
 * loop
-xint1 vip vin vrefp vrefn vcmi y1p y1n
+xint1 vip vin vrefp vrefn vcmi y1p y1n y1p y1n
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
 + ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rsta rstab ib1 avdd avss int1
-xint2 vip vin y1p y1n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rsta rstab ib2 avdd avss int2
+xint2 vip vin y1p y1n y2p y2n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rsta rstab ib2 avdd avss int2
 xquant y2p y2n cmp ph2d rsta q1 q2 q3 q4 q5 q6 q7 q8
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
 + vmid avdd avss quantizer
