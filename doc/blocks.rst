@@ -58,14 +58,20 @@ SPICE levels
 ========== ==================================================================== ===========================================
 Level      Ports, in order                                                      Contents
 ========== ==================================================================== ===========================================
-int1       vinp vinn vrefp vrefn vcmi y1p y1n q1..q8 qb1..qb8 ph1 ph1b ph2       OTA1, Cs, eight DAC units with their
-           ph2b ph1d ph1db ph2d ph2db rst rstb ibias avdd avss                  drivers, Ci1, switches
-int2       vinp vinn y1p y1n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d      OTA2, Cx2, Cy2d, Cy2s, Ci2, switches
-           ph2db rst rstb ibias avdd avss
-quantizer  y2p y2n cmp q1..q8 qb1..qb8 vmid avdd avss                           ladder with 1 pF on each tap, eight
-                                                                                comparators
+int1       vinp vinn vrefp vrefn vcmi y1p y1n o1p o1n hi1 hib1 lo1 lob1 ..       OTA1, Cs, eight DAC units and their
+           hi8 hib8 lo8 lob8 ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb   switches, Ci1
+           ibias avdd avss
+int2       vinp vinn y1p y1n y2p y2n o2p o2n vmid ph1 ph1b ph2 ph2b ph1d ph1db  OTA2, Cx2, Cy2d, Cy2s, Ci2, switches
+           ph2d ph2db rst rstb ibias avdd avss
+quantizer  y2p y2n cmp ph2d rst q1..q8 hi1 hib1 lo1 lob1 .. hi8 hib8 lo8 lob8   ladder, eight comparators, and the DAC
+           vmid avdd avss                                                       driver beside each latch
 modulator  vinp vinn vrefp vrefn clk rst d1..d8 avdd avss dvdd                  the whole modulator
 ========== ==================================================================== ===========================================
+
+The OTA outputs ``o1p``, ``o1n`` (``o2p``, ``o2n``) are ports of their own
+beside the integrator outputs ``y1p``, ``y1n`` (``y2p``, ``y2n``), which carry
+the feedback capacitor. The modulator joins each pair, and the loop benches
+open the loop between them.
 
 ``q1`` is the comparator with the lowest threshold and ``q8`` the one with the
 highest, so the thermometer count is the number of ``q`` that are high. The

@@ -30,12 +30,14 @@ input, are:
 Branch       From                        Into                    y2p - y2n
 ============ =========================== ======================= ==============================
 Cx2          vinp (vinn)                 vg2p (vg2n)             -4 times the input step, at once
-Cy2d         y1p (y1n)                   vg2p (vg2n)             -8 times the y1 step, at once
+Cy2d         y1p (y1n), joined in ph1d   vg2p (vg2n)             -8 times the y1 step, in ph1
 Cy2s         y1p (y1n), sampled in ph1   vg2n (vg2p), in ph2     -4 times y1 in each phase 2
 ============ =========================== ======================= ==============================
 
-So +10 mV on y1p - y1n gives -80 mV on y2p - y2n at once and a further
--40 mV in each phase 2. In normalized units
+Cy2d's vg2 plate is joined only while PH1D is high, so its step arrives at the
+start of phase 1, before the decision. So +10 mV on y1p - y1n gives -80 mV on
+y2p - y2n by the next decision and a further -40 mV in each later clock. In
+normalized units
 
     y2 = x + 2 u1 + z^-1 / (1 - z^-1) u1
 
