@@ -22,8 +22,8 @@ xclk clk rst ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp rsta rstab dvdd avdd 0 
 * PH1 half a period into the clock. Clocks 3 to 6 step a whole LSB (50 mV) either side of the
 * +175 mV and -25 mV thresholds (comparators 8 and 4) for the decision time, clocks 7 to 10
 * sit a tenth of an LSB (5 mV) either side of them, and clocks 11 to 13 half an LSB away from
-* the +75 mV, 0 and +125 mV ones. The kickback onto the ladder taps moves the thresholds by
-* more than half an LSB at ff_cold, so the decision time is taken a whole LSB out.
+* the +75 mV, 0 and +125 mV ones. The thresh bench times decisions 1 mV from each measured
+* threshold with the second integrator driving y2.
 .param d2={s*(-250m)} d3={s*175m + 50m} d4={s*175m - 50m} d5={s*(-25m) - 50m} d6={s*(-25m) + 50m}
 .param d7={s*175m - 5m} d8={s*175m + 5m} d9={s*(-25m) - 5m} d10={s*(-25m) + 5m}
 .param d11={s*100m} d12={s*0} d13={s*150m}
@@ -92,9 +92,9 @@ let zeros = (b4 lt half) + (b5 lt half) + (b7 lt half) + (b9 lt half) + (b11b lt
 let wrong_bits = 14 - ones - zeros
 print wrong_bits
 
-* quantizer supply current over a clock: ladder, comparators and latches
+* quantizer supply current over a clock: ladder, preamplifiers, comparators and latches
 meas tran iq avg i(vmeas) from=5.0u to=5.9765625u
-let quant_ua = -1e6*iq
+let quant_ua = 1e6*iq
 print quant_ua
 
 * DAC driver: ph2d rise to hi, never hi and lo together, both off in reset

@@ -4,27 +4,27 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=xp}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=lp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=avss}
-T {16u/0.5u input quad: about 2.5 mV Vt sigma each} -60 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 0 0 0 {name=M2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=xp}
-C {lab_pin.sym} 200 0 0 0 {name=l6 lab=refn}
-C {lab_pin.sym} 240 30 0 0 {name=l7 lab=tail}
-C {lab_pin.sym} 240 0 0 0 {name=l8 lab=avss}
-T {matches M1} 160 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 0 0 0 {name=M3 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 -30 0 0 {name=l9 lab=xn}
-C {lab_pin.sym} 420 0 0 0 {name=l10 lab=refp}
-C {lab_pin.sym} 460 30 0 0 {name=l11 lab=tail}
-C {lab_pin.sym} 460 0 0 0 {name=l12 lab=avss}
-T {matches M1} 380 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 0 0 0 {name=M4 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4u/0.5u latch pair: small load on lp and ln, its offset counts divided by the preamplifier gain of about 4} -60 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 -400 0 0 {name=MA1 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 -430 0 0 {name=l5 lab=ln}
+C {lab_pin.sym} 200 -400 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} 240 -370 0 0 {name=l7 lab=ta}
+C {lab_pin.sym} 240 -400 0 0 {name=l8 lab=avss}
+T {16u/0.5u preamplifier quad: about 2.5 mV Vt sigma each. Each pair sets a y2 line against a tap, so near a threshold its input is only the difference of common modes} 160 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 -400 0 0 {name=MA2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 -430 0 0 {name=l9 lab=lp}
+C {lab_pin.sym} 420 -400 0 0 {name=l10 lab=refp}
+C {lab_pin.sym} 460 -370 0 0 {name=l11 lab=ta}
+C {lab_pin.sym} 460 -400 0 0 {name=l12 lab=avss}
+T {matches MA1} 380 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 0 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -30 0 0 {name=l13 lab=xn}
-C {lab_pin.sym} 640 0 0 0 {name=l14 lab=inn}
+C {lab_pin.sym} 640 0 0 0 {name=l14 lab=ln}
 C {lab_pin.sym} 680 30 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 680 0 0 0 {name=l16 lab=avss}
 T {matches M1} 600 50 0 0 0.15 0.15 {}
@@ -154,13 +154,51 @@ C {lab_pin.sym} -20 800 0 0 {name=l98 lab=q}
 C {lab_pin.sym} 20 830 0 0 {name=l99 lab=avss}
 C {lab_pin.sym} 20 800 0 0 {name=l100 lab=avss}
 T {1.5u, half again MLN2: the latch powers up with qb low rather than balanced} -60 850 0 0 0.15 0.15 {}
-T {StrongARM with a reference pair: sp falls when inp - inn exceeds refp - refn, which sets q} -60 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 -400 0 0 {name=MB1 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 -430 0 0 {name=l101 lab=lp}
+C {lab_pin.sym} 640 -400 0 0 {name=l102 lab=inn}
+C {lab_pin.sym} 680 -370 0 0 {name=l103 lab=tb}
+C {lab_pin.sym} 680 -400 0 0 {name=l104 lab=avss}
+T {matches MA1} 600 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 -400 0 0 {name=MB2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 -430 0 0 {name=l105 lab=ln}
+C {lab_pin.sym} 860 -400 0 0 {name=l106 lab=refn}
+C {lab_pin.sym} 900 -370 0 0 {name=l107 lab=tb}
+C {lab_pin.sym} 900 -400 0 0 {name=l108 lab=avss}
+T {matches MA1} 820 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 -200 0 0 {name=MTA l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 -230 0 0 {name=l109 lab=ta}
+C {lab_pin.sym} 200 -200 0 0 {name=l110 lab=vb}
+C {lab_pin.sym} 240 -170 0 0 {name=l111 lab=avss}
+C {lab_pin.sym} 240 -200 0 0 {name=l112 lab=avss}
+T {0.5u/40u on vb = AVDD/2: about 0.6 uA} 160 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 -200 0 0 {name=MTB l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 -230 0 0 {name=l113 lab=tb}
+C {lab_pin.sym} 420 -200 0 0 {name=l114 lab=vb}
+C {lab_pin.sym} 460 -170 0 0 {name=l115 lab=avss}
+C {lab_pin.sym} 460 -200 0 0 {name=l116 lab=avss}
+T {matches MTA} 380 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 -200 0 0 {name=MLP l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -230 0 0 {name=l117 lab=lp}
+C {lab_pin.sym} 640 -200 0 0 {name=l118 lab=lp}
+C {lab_pin.sym} 680 -170 0 0 {name=l119 lab=avdd}
+C {lab_pin.sym} 680 -200 0 0 {name=l120 lab=avdd}
+T {1u/8u diode load: strong inversion, so a gain of about 4 and lp about 0.9 V below AVDD} 600 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -200 0 0 {name=MLN l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -230 0 0 {name=l121 lab=ln}
+C {lab_pin.sym} 860 -200 0 0 {name=l122 lab=ln}
+C {lab_pin.sym} 900 -170 0 0 {name=l123 lab=avdd}
+C {lab_pin.sym} 900 -200 0 0 {name=l124 lab=avdd}
+T {matches MLP} 820 -150 0 0 0.15 0.15 {}
+T {The preamplifier draws a constant current, so y2 and the taps see the same input capacitance before and during a decision} -60 -500 0 0 0.2 0.2 {}
+T {Preamplifier and StrongARM: lp rises above ln when inp - inn exceeds refp - refn, then sp falls and sets q} -60 1040 0 0 0.2 0.2 {}
 T {The latch holds while clk is low, when both sp and sn are precharged high and s and r are low} -60 1070 0 0 0.2 0.2 {}
 C {ipin.sym} 1400 -40 0 0 {name=p1 lab=inp}
 C {ipin.sym} 1400 -20 0 0 {name=p2 lab=inn}
 C {ipin.sym} 1400 0 0 0 {name=p3 lab=refp}
 C {ipin.sym} 1400 20 0 0 {name=p4 lab=refn}
 C {ipin.sym} 1400 40 0 0 {name=p5 lab=clk}
+C {ipin.sym} 1400 50 0 0 {name=p10 lab=vb}
 C {opin.sym} 1400 60 0 0 {name=p6 lab=q}
 C {opin.sym} 1400 80 0 0 {name=p7 lab=qb}
 C {iopin.sym} 1400 100 0 0 {name=p8 lab=avdd}

@@ -5,15 +5,16 @@
 
 xlad t7p t5p t3p t1p vmid t1n t3n t5n t7n avdd avss ladder
 
-* comparator i decides y2n - y2p against refp - refn; the lower four take the taps swapped
-xc1 y2n y2p t7n t7p cmp q1 qb1 avdd avss strongarm
-xc2 y2n y2p t5n t5p cmp q2 qb2 avdd avss strongarm
-xc3 y2n y2p t3n t3p cmp q3 qb3 avdd avss strongarm
-xc4 y2n y2p t1n t1p cmp q4 qb4 avdd avss strongarm
-xc5 y2n y2p t1p t1n cmp q5 qb5 avdd avss strongarm
-xc6 y2n y2p t3p t3n cmp q6 qb6 avdd avss strongarm
-xc7 y2n y2p t5p t5n cmp q7 qb7 avdd avss strongarm
-xc8 y2n y2p t7p t7n cmp q8 qb8 avdd avss strongarm
+* comparator i decides y2n - y2p against refp - refn; the lower four take the taps swapped.
+* vmid biases the tails of each comparator's preamplifier.
+xc1 y2n y2p t7n t7p cmp vmid q1 qb1 avdd avss strongarm
+xc2 y2n y2p t5n t5p cmp vmid q2 qb2 avdd avss strongarm
+xc3 y2n y2p t3n t3p cmp vmid q3 qb3 avdd avss strongarm
+xc4 y2n y2p t1n t1p cmp vmid q4 qb4 avdd avss strongarm
+xc5 y2n y2p t1p t1n cmp vmid q5 qb5 avdd avss strongarm
+xc6 y2n y2p t3p t3n cmp vmid q6 qb6 avdd avss strongarm
+xc7 y2n y2p t5p t5n cmp vmid q7 qb7 avdd avss strongarm
+xc8 y2n y2p t7p t7n cmp vmid q8 qb8 avdd avss strongarm
 
 * DAC drivers, one beside each latch
 xdrv1 q1 qb1 ph2d rst hi1 hib1 lo1 lob1 avdd avss dacdrv
