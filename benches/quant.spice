@@ -53,7 +53,7 @@ xl3 r1 r1 hi8 hib8 avdd 0 tgate
 xl4 r1 r1 lo8 lob8 avdd 0 tgate
 vr1 r1 0 1.2
 
-.save v(full) v(cmp) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(hi8) v(lo8) v(ph2d) i(vmeas)
+.save v(full) v(cmp) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(hi8) v(lo8) v(ph2d) i(vmeas) v(xquant.t7p) v(xquant.t7n) v(xquant.t1p) v(xquant.t1n)
 .tran 1n {13.9*period} 0 5n
 
 .control
@@ -91,6 +91,16 @@ let ones = (b3 gt half) + (b6 gt half) + (b8 gt half) + (b10 gt half) + (b11a gt
 let zeros = (b4 lt half) + (b5 lt half) + (b7 lt half) + (b9 lt half) + (b11b lt half) + (b12b lt half) + (b13b lt half)
 let wrong_bits = 14 - ones - zeros
 print wrong_bits
+
+* tap pairs 50 ns after a decision against 3 ns before it, clock 3 (code 8)
+let t7 = v(xquant.t7p) - v(xquant.t7n)
+let t1 = v(xquant.t1p) - v(xquant.t1n)
+meas tran t7pre find t7 at=2.438u
+meas tran t7post find t7 at=2.4935u
+meas tran t1pre find t1 at=2.438u
+meas tran t1post find t1 at=2.4935u
+let tap_settle_mv = 1000*max(abs(t7post - t7pre), abs(t1post - t1pre))
+print tap_settle_mv
 
 * quantizer supply current over a clock: ladder, preamplifiers, comparators and latches
 meas tran iq avg i(vmeas) from=5.0u to=5.9765625u
