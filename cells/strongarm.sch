@@ -171,7 +171,7 @@ C {lab_pin.sym} 240 -230 0 0 {name=l109 lab=ta}
 C {lab_pin.sym} 200 -200 0 0 {name=l110 lab=vb}
 C {lab_pin.sym} 240 -170 0 0 {name=l111 lab=avss}
 C {lab_pin.sym} 240 -200 0 0 {name=l112 lab=avss}
-T {0.5u/40u on vb = AVDD/2: about 0.6 uA} 160 -150 0 0 0.15 0.15 {}
+T {0.5u/40u on vb = AVDD/2: about 0.5 uA at tt} 160 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 -200 0 0 {name=MTB l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -230 0 0 {name=l113 lab=tb}
 C {lab_pin.sym} 420 -200 0 0 {name=l114 lab=vb}

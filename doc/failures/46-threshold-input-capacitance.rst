@@ -22,7 +22,7 @@ factors at the instant of decision. A tap capacitor cannot match the two,
 because the scale of y2 depends on OTA2 and on the wiring.
 
 Each comparator now has a preamplifier ahead of a two-input StrongARM. The
-preamplifier draws a constant 1.2 uA, so y2 and the taps see the same input
+preamplifier draws a constant current (about 1 uA at tt), so y2 and the taps see the same input
 capacitance before and during a decision. Each of its two pairs has one gate
 on a y2 line and the other on a tap (y2n against refp, and refn against y2p),
 with a tail of its own on vmid. Near a threshold the input of each pair is
