@@ -22,8 +22,8 @@ xclk clk rst ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp rsta rstab dvdd avdd 0 
 * PH1 half a period into the clock. Clocks 3 to 6 step a whole LSB (50 mV) either side of the
 * +175 mV and -25 mV thresholds (comparators 8 and 4) for the decision time, clocks 7 to 10
 * sit a tenth of an LSB (5 mV) either side of them, and clocks 11 to 13 half an LSB away from
-* the +75 mV, 0 and +125 mV ones. The kickback onto the ladder taps moves the thresholds by
-* more than half an LSB at ff_cold, so the decision time is taken a whole LSB out.
+* the +75 mV, 0 and +125 mV ones. The thresh bench times decisions 1 mV from each measured
+* threshold with the second integrator driving y2.
 .param d2={s*(-250m)} d3={s*175m + 50m} d4={s*175m - 50m} d5={s*(-25m) - 50m} d6={s*(-25m) + 50m}
 .param d7={s*175m - 5m} d8={s*175m + 5m} d9={s*(-25m) - 5m} d10={s*(-25m) + 5m}
 .param d11={s*100m} d12={s*0} d13={s*150m}
@@ -53,7 +53,7 @@ xl3 r1 r1 hi8 hib8 avdd 0 tgate
 xl4 r1 r1 lo8 lob8 avdd 0 tgate
 vr1 r1 0 1.2
 
-.save v(full) v(cmp) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(hi8) v(lo8) v(ph2d) i(vmeas)
+.save v(full) v(cmp) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(hi8) v(lo8) v(ph2d) i(vmeas) v(xquant.t7p) v(xquant.t7n) v(xquant.t1p) v(xquant.t1n)
 .tran 1n {13.9*period} 0 5n
 
 .control
@@ -92,9 +92,19 @@ let zeros = (b4 lt half) + (b5 lt half) + (b7 lt half) + (b9 lt half) + (b11b lt
 let wrong_bits = 14 - ones - zeros
 print wrong_bits
 
-* quantizer supply current over a clock: ladder, comparators and latches
+* tap pairs 50 ns after a decision against 3 ns before it, clock 3 (code 8)
+let t7 = v(xquant.t7p) - v(xquant.t7n)
+let t1 = v(xquant.t1p) - v(xquant.t1n)
+meas tran t7pre find t7 at=2.438u
+meas tran t7post find t7 at=2.4935u
+meas tran t1pre find t1 at=2.438u
+meas tran t1post find t1 at=2.4935u
+let tap_settle_mv = 1000*max(abs(t7post - t7pre), abs(t1post - t1pre))
+print tap_settle_mv
+
+* quantizer supply current over a clock: ladder, preamplifiers, comparators and latches
 meas tran iq avg i(vmeas) from=5.0u to=5.9765625u
-let quant_ua = -1e6*iq
+let quant_ua = 1e6*iq
 print quant_ua
 
 * DAC driver: ph2d rise to hi, never hi and lo together, both off in reset
