@@ -1,4 +1,5 @@
-* Clock generator: non-overlap gaps, delayed phases, edges and reset release into the switch loads
+* Clock generator: non-overlap gaps, delayed phases, edges, reset release and DAC enable into the
+* switch loads and the wire loads of netlist/modulator.spice
 
 .param per=976.5625n
 
@@ -14,7 +15,7 @@ rclk clks clk 50
 vrst rsts 0 pwl(0 0 300n 0 301n {vcore} 2300n {vcore} 2301n 0)
 rrst rsts rstin 50
 
-xdut clk rstin ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp rst rstb dvdd avdd 0 clkgen
+xdut clk rstin ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp rst rstb dacen dvdd avdd 0 clkgen
 
 * ph1: top-plate tgates of Cs and the DAC
 xt1a vcml vcml ph1 ph1b avdd 0 tgate
@@ -76,25 +77,9 @@ xd1j vcml vcml ph1d ph1db avdd 0 tgate
 xd1k vcml vcml ph1d ph1db avdd 0 tgate
 xd1l vcml vcml ph1d ph1db avdd 0 tgate
 
-* ph2d: bottom-plate shorting tgates and the DAC-driver gates
+* ph2d: bottom-plate shorting tgates
 xd2a vcml vcml ph2d ph2db avdd 0 tgate
 xd2b vcml vcml ph2d ph2db avdd 0 tgate
-xg2n1 vcml ph2d vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xg2n2 vcml ph2d vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xg2n3 vcml ph2d vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xg2n4 vcml ph2d vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xg2n5 vcml ph2d vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xg2n6 vcml ph2d vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xg2n7 vcml ph2d vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xg2n8 vcml ph2d vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xg2p1 vcml ph2d vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xg2p2 vcml ph2d vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xg2p3 vcml ph2d vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xg2p4 vcml ph2d vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xg2p5 vcml ph2d vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xg2p6 vcml ph2d vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xg2p7 vcml ph2d vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xg2p8 vcml ph2d vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
 
 * cmp: eight comparator clocks, 40 fF each
 xcc1 cmp 0 cap_cmim w=5.16u l=5.16u
@@ -106,29 +91,61 @@ xcc6 cmp 0 cap_cmim w=5.16u l=5.16u
 xcc7 cmp 0 cap_cmim w=5.16u l=5.16u
 xcc8 cmp 0 cap_cmim w=5.16u l=5.16u
 
-* rst: integrator reset tgates and the DAC-driver gates
+* rst: integrator reset tgates
 xr1 vcml vcml rst rstb avdd 0 tgate
 xr2 vcml vcml rst rstb avdd 0 tgate
 xr3 vcml vcml rst rstb avdd 0 tgate
 xr4 vcml vcml rst rstb avdd 0 tgate
-xgrn1 vcml rst vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xgrn2 vcml rst vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xgrn3 vcml rst vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xgrn4 vcml rst vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xgrn5 vcml rst vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xgrn6 vcml rst vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xgrn7 vcml rst vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xgrn8 vcml rst vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xgrp1 vcml rst vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xgrp2 vcml rst vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xgrp3 vcml rst vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xgrp4 vcml rst vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xgrp5 vcml rst vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xgrp6 vcml rst vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xgrp7 vcml rst vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xgrp8 vcml rst vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
 
-.save v(clk) v(rstin) v(ph1) v(ph1b) v(ph2) v(ph2b) v(ph1d) v(ph1db) v(ph2d) v(ph2db) v(cmp) v(rst) v(rstb) v(full)
+* dacen: the en inputs of the eight DAC drivers, two NAND3 inputs each (6u nmos, 4u pmos)
+xen1n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen1p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen2n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen2p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen3n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen3p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen4n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen4p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen5n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen5p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen6n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen6p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen7n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen7p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen8n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen8p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen9n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen9p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen10n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen10p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen11n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen11p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen12n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen12p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen13n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen13p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen14n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen14p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen15n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen15p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+xen16n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
+xen16p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+
+* wire loads as in netlist/modulator.spice, the only place they are
+cw1 ph1 0 150f
+cw2 ph1b 0 150f
+cw3 ph2 0 150f
+cw4 ph2b 0 150f
+cw5 ph1d 0 150f
+cw6 ph1db 0 150f
+cw7 ph2d 0 150f
+cw8 ph2db 0 150f
+cw9 rst 0 150f
+cw10 rstb 0 150f
+cw11 cmp 0 100f
+cw12 dacen 0 100f
+
+.save v(clk) v(rstin) v(ph1) v(ph1b) v(ph2) v(ph2b) v(ph1d) v(ph1db) v(ph2d) v(ph2db) v(cmp) v(rst) v(rstb) v(dacen) v(full)
 
 .control
 option noinit
@@ -155,7 +172,7 @@ let d2_ns = 1e9 * (ph2dfall - ph2fall)
 
 * slowest 10-90 % edge over every line, both directions
 let edge_ns = 0
-foreach line ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp
+foreach line ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp dacen
   meas tran trise trig v($line) val=$&vlo rise=1 td=3u targ v($line) val=$&vhi rise=1 td=3u > /dev/null
   meas tran tfall trig v($line) val=$&vhi fall=1 td=3u targ v($line) val=$&vlo fall=1 td=3u > /dev/null
   let edge_ns = max(edge_ns, 1e9 * max(trise, tfall))
@@ -184,11 +201,54 @@ if set_delay lt 5n
   end
 end
 
+* DAC enable: low through RST (and CMP low, the comparators idle), and rising with PH2D after it
+meas tran enrst max v(dacen) from=$&rstrise to=$&rstfall > /dev/null
+meas tran cmprst max v(cmp) from=$&rstrise to=$&rstfall > /dev/null
+meas tran ph2drise when v(ph2d)=$&vmid rise=1 td=3.3u > /dev/null
+meas tran enrise when v(dacen)=$&vmid rise=1 td=3.3u > /dev/null
+let en_delay_ns = 1e9 * (enrise - ph2drise)
+let en_ok = 0
+if enrst lt vlo
+  if cmprst lt vlo
+    if abs(en_delay_ns) lt 1
+      let en_ok = 1
+    end
+  end
+end
+
+* each line and its complement: time in the third period where both sit on the same side of mid
+let pair_ns = 0
+let same = 1 - abs((v(ph1) gt vmid) - (v(ph1b) gt vmid))
+meas tran tsame integ same from=3u to=4u > /dev/null
+let pair_ns = max(pair_ns, 1e9 * tsame)
+let same = 1 - abs((v(ph2) gt vmid) - (v(ph2b) gt vmid))
+meas tran tsame integ same from=3u to=4u > /dev/null
+let pair_ns = max(pair_ns, 1e9 * tsame)
+let same = 1 - abs((v(ph1d) gt vmid) - (v(ph1db) gt vmid))
+meas tran tsame integ same from=3u to=4u > /dev/null
+let pair_ns = max(pair_ns, 1e9 * tsame)
+let same = 1 - abs((v(ph2d) gt vmid) - (v(ph2db) gt vmid))
+meas tran tsame integ same from=3u to=4u > /dev/null
+let pair_ns = max(pair_ns, 1e9 * tsame)
+let same = 1 - abs((v(rst) gt vmid) - (v(rstb) gt vmid))
+meas tran tsame integ same from=3u to=4u > /dev/null
+let pair_ns = max(pair_ns, 1e9 * tsame)
+let pair_ok = pair_ns lt 2
+
+* every condition of the clock generator at once: gaps 5 to 20 ns, delays 2 to 5 ns, edges under 2 ns
+let clk_ok = rst_ok * en_ok * pair_ok
+let clk_ok = clk_ok * (gap12_ns ge 5) * (gap12_ns le 20) * (gap21_ns ge 5) * (gap21_ns le 20)
+let clk_ok = clk_ok * (d1_ns ge 2) * (d1_ns le 5) * (d2_ns ge 2) * (d2_ns le 5) * (edge_ns lt 2)
+
 print gap12_ns
 print gap21_ns
 print d1_ns
 print d2_ns
 print edge_ns
 print rst_ok
+print en_delay_ns
+print en_ok
+print pair_ns
+print clk_ok
 .endc
 .end

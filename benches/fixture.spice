@@ -24,12 +24,13 @@ rrst rsts rst 50
 xshunt rail sig vinp vinn shunt
 xmod vinp vinn vrefp vrefn clk rst d1 d2 d3 d4 d5 d6 d7 d8 avdd 0 dvdd modulator
 
-* the decimator's input stage as the load of each code line
-xl1 dl1 d1 dvdd 0 sg13g2_buf_1
-xl2 dl2 d2 dvdd 0 sg13g2_buf_1
-xl3 dl3 d3 dvdd 0 sg13g2_buf_1
-xl4 dl4 d4 dvdd 0 sg13g2_buf_1
-xl5 dl5 d5 dvdd 0 sg13g2_buf_1
-xl6 dl6 d6 dvdd 0 sg13g2_buf_1
-xl7 dl7 d7 dvdd 0 sg13g2_buf_1
-xl8 dl8 d8 dvdd 0 sg13g2_buf_1
+* the load of each code line as the decimator's input: about 50 fF of routing to the
+* decimator's edge plus the D pin of one of its input flip-flops (about 5 fF), 55 fF in all
+xl1 d1 0 cparasitic c=55f
+xl2 d2 0 cparasitic c=55f
+xl3 d3 0 cparasitic c=55f
+xl4 d4 0 cparasitic c=55f
+xl5 d5 0 cparasitic c=55f
+xl6 d6 0 cparasitic c=55f
+xl7 d7 0 cparasitic c=55f
+xl8 d8 0 cparasitic c=55f

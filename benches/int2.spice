@@ -17,7 +17,7 @@ vclk clks 0 pulse(0 {vcore} 0 1n 1n {period/2 - 1n} {period})
 rclk clks clk 50
 vrst rsts 0 pwl(0 {vcore} {3.75*period} {vcore} {3.75*period + 1n} 0)
 rrst rsts rst 50
-xclk clk rst ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp rsta rstab dvdd avdd 0 clkgen
+xclk clk rst ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp rsta rstab dacen dvdd avdd 0 clkgen
 
 * y1 as OTA1 drives it, 1.2 V common mode, and the sense lines at the rail
 vy1p y1ps 0 pwl(0 1.2 {6.25*period} 1.2 {6.25*period + 1n} 1.205)
@@ -30,7 +30,7 @@ rinp vinps vinp 5k
 rinn vinns vinn 5k
 
 xint2 vinp vinn y1p y1n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rsta rstab ibias avdd 0 int2
-xquant y2p y2n cmp ph2d rsta q1 q2 q3 q4 q5 q6 q7 q8
+xquant y2p y2n cmp dacen q1 q2 q3 q4 q5 q6 q7 q8
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
 + vmid avdd 0 quantizer
 xdmid vmid 0 cap_cmim w=81.6u l=81.6u

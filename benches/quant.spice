@@ -16,7 +16,7 @@ vclk clks 0 pulse(0 {vcore} 0 1n 1n {period/2 - 1n} {period})
 rclk clks clk 50
 vrst rsts 0 pwl(0 {vcore} {1.75*period} {vcore} {1.75*period + 1n} 0)
 rrst rsts rst 50
-xclk clk rst ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp rsta rstab dvdd avdd 0 clkgen
+xclk clk rst ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp rsta rstab dacen dvdd avdd 0 clkgen
 
 * y2 about the ladder centre through 1 kohm, a new level each clock, decided at the fall of
 * PH1 half a period into the clock. Clocks 3 to 6 step a whole LSB (50 mV) either side of the
@@ -41,7 +41,7 @@ by2n y2ns 0 v = {vdd/2} + v(diff)/2
 ry2p y2ps y2p 1k
 ry2n y2ns y2n 1k
 
-xquant y2p y2n cmp ph2d rsta q1 q2 q3 q4 q5 q6 q7 q8
+xquant y2p y2n cmp dacen q1 q2 q3 q4 q5 q6 q7 q8
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
 + vmid avddq 0 quantizer
 xdmid vmid 0 cap_cmim w=81.6u l=81.6u

@@ -54,22 +54,25 @@ rcmp cmps cmp 50
 rrst rsts rst 50
 rrstb rstbs rstb 50
 
-* DAC code 4 of 8 through the real drivers
+* DAC code 4 of 8 through the real drivers, enabled as the clock generator's DACEN does it:
+* with PH2D once RST is low, so the first two clocks leave the DAC units floating
+vdacen dacens 0 pulse(0 {vdd} {2*period + half + 11n} 1n 1n {half - 17n} {period})
+rdacen dacens dacen 50
 vhi hi 0 {vdd}
-xdrv1 hi 0 ph2d rst hi1 hib1 lo1 lob1 avdd 0 dacdrv
-xdrv2 hi 0 ph2d rst hi2 hib2 lo2 lob2 avdd 0 dacdrv
-xdrv3 hi 0 ph2d rst hi3 hib3 lo3 lob3 avdd 0 dacdrv
-xdrv4 hi 0 ph2d rst hi4 hib4 lo4 lob4 avdd 0 dacdrv
-xdrv5 0 hi ph2d rst hi5 hib5 lo5 lob5 avdd 0 dacdrv
-xdrv6 0 hi ph2d rst hi6 hib6 lo6 lob6 avdd 0 dacdrv
-xdrv7 0 hi ph2d rst hi7 hib7 lo7 lob7 avdd 0 dacdrv
-xdrv8 0 hi ph2d rst hi8 hib8 lo8 lob8 avdd 0 dacdrv
+xdrv1 hi 0 dacen hi1 hib1 lo1 lob1 avdd 0 dacdrv
+xdrv2 hi 0 dacen hi2 hib2 lo2 lob2 avdd 0 dacdrv
+xdrv3 hi 0 dacen hi3 hib3 lo3 lob3 avdd 0 dacdrv
+xdrv4 hi 0 dacen hi4 hib4 lo4 lob4 avdd 0 dacdrv
+xdrv5 0 hi dacen hi5 hib5 lo5 lob5 avdd 0 dacdrv
+xdrv6 0 hi dacen hi6 hib6 lo6 lob6 avdd 0 dacdrv
+xdrv7 0 hi dacen hi7 hib7 lo7 lob7 avdd 0 dacdrv
+xdrv8 0 hi dacen hi8 hib8 lo8 lob8 avdd 0 dacdrv
 
 xint1 vip vin vrefp vrefn vcmi y1p y1n
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
 + ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ib1 avdd 0 int1
 xint2 vip vin y1p y1n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ib2 avdd 0 int2
-xquant y2p y2n cmp ph2d rst c1 c2 c3 c4 c5 c6 c7 c8
+xquant y2p y2n cmp dacen c1 c2 c3 c4 c5 c6 c7 c8
 + qhi1 qhib1 qlo1 qlob1 qhi2 qhib2 qlo2 qlob2 qhi3 qhib3 qlo3 qlob3 qhi4 qhib4 qlo4 qlob4 qhi5 qhib5 qlo5 qlob5 qhi6 qhib6 qlo6 qlob6 qhi7 qhib7 qlo7 qlob7 qhi8 qhib8 qlo8 qlob8
 + vmid avdd 0 quantizer
 xdmid vmid 0 cap_cmim w=81.6u l=81.6u

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 160 60 160 {}
-L 4 -60 -20 -60 160 {}
-L 4 60 -20 60 160 {}
+L 4 -60 180 60 180 {}
+L 4 -60 -20 -60 180 {}
+L 4 60 -20 60 180 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=clk dir=in}
 T {clk} -55 -5 0 0 0.15 0.15 {}
 B 5 -62.5 17.5 -57.5 22.5 {name=rstin dir=in}
@@ -37,11 +37,13 @@ B 5 57.5 57.5 62.5 62.5 {name=rst dir=out}
 T {rst} 55 55 0 1 0.15 0.15 {}
 B 5 57.5 77.5 62.5 82.5 {name=rstb dir=out}
 T {rstb} 55 75 0 1 0.15 0.15 {}
-B 5 57.5 97.5 62.5 102.5 {name=dvdd dir=inout}
-T {dvdd} 55 95 0 1 0.15 0.15 {}
-B 5 57.5 117.5 62.5 122.5 {name=avdd dir=inout}
-T {avdd} 55 115 0 1 0.15 0.15 {}
-B 5 57.5 137.5 62.5 142.5 {name=avss dir=inout}
-T {avss} 55 135 0 1 0.15 0.15 {}
-T {@symname} -20 165 0 0 0.2 0.2 {}
+B 5 57.5 97.5 62.5 102.5 {name=dacen dir=out}
+T {dacen} 55 95 0 1 0.15 0.15 {}
+B 5 57.5 117.5 62.5 122.5 {name=dvdd dir=inout}
+T {dvdd} 55 115 0 1 0.15 0.15 {}
+B 5 57.5 137.5 62.5 142.5 {name=avdd dir=inout}
+T {avdd} 55 135 0 1 0.15 0.15 {}
+B 5 57.5 157.5 62.5 162.5 {name=avss dir=inout}
+T {avss} 55 155 0 1 0.15 0.15 {}
+T {@symname} -20 185 0 0 0.2 0.2 {}
 T {@name} -20 -35 0 0 0.2 0.2 {}

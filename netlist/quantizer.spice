@@ -1,5 +1,5 @@
 * Quantizer: ladder, eight comparators on y2 and the DAC driver beside each latch
-.subckt quantizer y2p y2n cmp ph2d rst q1 q2 q3 q4 q5 q6 q7 q8
+.subckt quantizer y2p y2n cmp dacen q1 q2 q3 q4 q5 q6 q7 q8
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
 + vmid avdd avss
 
@@ -16,14 +16,14 @@ xc7 y2n y2p t5p t5n cmp q7 qb7 avdd avss strongarm
 xc8 y2n y2p t7p t7n cmp q8 qb8 avdd avss strongarm
 
 * DAC drivers, one beside each latch
-xdrv1 q1 qb1 ph2d rst hi1 hib1 lo1 lob1 avdd avss dacdrv
-xdrv2 q2 qb2 ph2d rst hi2 hib2 lo2 lob2 avdd avss dacdrv
-xdrv3 q3 qb3 ph2d rst hi3 hib3 lo3 lob3 avdd avss dacdrv
-xdrv4 q4 qb4 ph2d rst hi4 hib4 lo4 lob4 avdd avss dacdrv
-xdrv5 q5 qb5 ph2d rst hi5 hib5 lo5 lob5 avdd avss dacdrv
-xdrv6 q6 qb6 ph2d rst hi6 hib6 lo6 lob6 avdd avss dacdrv
-xdrv7 q7 qb7 ph2d rst hi7 hib7 lo7 lob7 avdd avss dacdrv
-xdrv8 q8 qb8 ph2d rst hi8 hib8 lo8 lob8 avdd avss dacdrv
+xdrv1 q1 qb1 dacen hi1 hib1 lo1 lob1 avdd avss dacdrv
+xdrv2 q2 qb2 dacen hi2 hib2 lo2 lob2 avdd avss dacdrv
+xdrv3 q3 qb3 dacen hi3 hib3 lo3 lob3 avdd avss dacdrv
+xdrv4 q4 qb4 dacen hi4 hib4 lo4 lob4 avdd avss dacdrv
+xdrv5 q5 qb5 dacen hi5 hib5 lo5 lob5 avdd avss dacdrv
+xdrv6 q6 qb6 dacen hi6 hib6 lo6 lob6 avdd avss dacdrv
+xdrv7 q7 qb7 dacen hi7 hib7 lo7 lob7 avdd avss dacdrv
+xdrv8 q8 qb8 dacen hi8 hib8 lo8 lob8 avdd avss dacdrv
 
 * wire loads: y2 runs past all eight comparators, each tap to two of them
 xwyp y2p avss cparasitic c=60f
