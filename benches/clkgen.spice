@@ -207,14 +207,22 @@ meas tran cmprst max v(cmp) from=$&rstrise to=$&rstfall > /dev/null
 meas tran ph2drise when v(ph2d)=$&vmid rise=1 td=3.3u > /dev/null
 meas tran enrise when v(dacen)=$&vmid rise=1 td=3.3u > /dev/null
 let en_delay_ns = 1e9 * (enrise - ph2drise)
+* after the release the comparators first evaluate at the first fall of PH1 (within 1 ns before to
+* 2 ns after it), not in the gap before it
+meas tran cmpfirst when v(cmp)=$&vmid rise=1 td=$&rstfall > /dev/null
+meas tran ph1first when v(ph1)=$&vmid fall=1 td=$&rstfall > /dev/null
+let cmp_lag_ns = 1e9 * (cmpfirst - ph1first)
 let en_ok = 0
 if enrst lt vlo
   if cmprst lt vlo
-    if abs(en_delay_ns) lt 1
-      let en_ok = 1
+    if cmp_lag_ns gt -1
+      if cmp_lag_ns lt 2
+        let en_ok = 1
+      end
     end
   end
 end
+let en_ok = en_ok * (abs(en_delay_ns) lt 1)
 
 * each line and its complement: time in the third period where both sit on the same side of mid
 let pair_ns = 0
@@ -247,6 +255,7 @@ print d2_ns
 print edge_ns
 print rst_ok
 print en_delay_ns
+print cmp_lag_ns
 print en_ok
 print pair_ns
 print clk_ok

@@ -56,7 +56,21 @@ r1 = 43 ohm, a sharp edge in place of the ramp, reltol 1e-3  runs: 931 points, 1
 In direct runs of the same deck at reltol 1e-3 it also ran with the comparator clock taken from a source (the ramp chain still there, loaded by 300 fF), with trapezoidal integration, and with tau cut to 0.86 ns; it stopped with a 100 pF decoupling capacitor on AVDD.
 The outcome is not monotonic in tau (40 fF and 100 fF ran, 60 fF stopped), since it depends on where a large step lands on the fast edge.
 It also ran with 1 Mohm from the comparator's latch stack nodes lq and lqb to AVDD: those nodes sit between two off pmos devices and float about 0.12 V above AVDD (3.42 V at tt), and the delay-line NOR stages of a first cut of the new clock generator showed the same thing (ms21 to ms211 at 3.42 V just before a stop at 31.25 us).
-So the slow ramp sets up the large step, and the floating p+ nodes on AVDD are where Newton cannot settle; neither alone was seen to stop a run.
+So the slow ramp sets up the large step, and high-impedance stack nodes are where Newton cannot settle; neither alone was seen to stop a run.
 
-The clock generator now has no slow ramp and no pmos stack: its delays are inverter stages that a set device presets while the phase is active (cells/clkgen.sch), its gates are NANDs, and CMP is held low through RST, so that the comparators do not regenerate slowly while AVDD comes up (they had stopped a run at 564 ns, AVDD at 1.86 V).
-The comparator's lq and lqb nodes are still there (cells/strongarm.sch, another worker's cell).
+A first cut of the new clock generator (delay lines of 1 to 3 ns inverter stages, NAND gates, no pmos stack) still stopped the int2 bench at reltol 1e-3 (4.408 us, the last delay stage ramping into the NAND that starts phase 2).
+Ten runs of that bench with the CLK edge moved by 0 to 117 ps in 13 ps steps, to 6.5 us:
+
+============================================================================= ==========
+Stack nodes                                                                    Stopped
+============================================================================= ==========
+as drawn (nmos stack nodes of the NANDs, the RST latches and the DAC drivers)  4 of 10
+1 Mohm from the comparator's lq and lqb to AVDD only                           3 of 10
+1 Mohm on every stack node, the comparator's included                          0 of 10
+a 0.5u pmos keeper on every stack node of the clock generator and DAC driver   0 of 10
+as drawn, with abstol 1e-10 and vntol 1e-5 in the options                      0 of 10
+============================================================================= ==========
+
+The clock generator now has no slow ramp and no node that can float: its delays are inverter stages that a set device presets while the phase is active, its gates are NANDs, and each nmos stack node has a 0.5u pmos keeper gated like the device below it, so that it sits at AVDD or at AVSS (cells/clkgen.sch); the DAC driver's NAND3 stacks have the same keepers (cells/dacdrv.sch).
+CMP is held low through RST, so that the comparators do not regenerate slowly while AVDD comes up (they had stopped a run at 564 ns, AVDD at 1.86 V).
+The comparator's lq and lqb nodes still float (cells/strongarm.sch, another worker's cell), so a run can still meet this; the options stay at reltol 1e-3 without trtol, and abstol and vntol are left at their defaults.
