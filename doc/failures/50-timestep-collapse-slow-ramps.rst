@@ -73,8 +73,9 @@ as drawn, with abstol 1e-10 and vntol 1e-5 in the options                      0
 
 With the keepers in, the quantizer bench still stopped at ss_hot (5.88 us, the delay line's last stage, about 3 ns an edge into 14.5 um square caps, ramping into the NAND that starts phase 1).
 Six runs at ss_hot to 9 clocks, the CLK edge moved by 0 to 65 ps: seven stages of 14.5 um square caps stopped 2 of 6, the same with abstol 1e-10 and vntol 1e-5 2 of 6, the same with 1 Mohm from the comparator's lq and lqb to AVDD 6 of 6, and eleven stages of 10.5 um square caps (about 1 ns an edge) none.
-A five-stage line with 21 um caps had stopped the whole modulator at 15.64 us.
+But eleven stages stopped the whole modulator's power-up (fixture deck to 1.5 us, AVDD at about 1.1 V, both delay lines creeping) in 3 of 6 such runs, 1 of 6 with 60 pF of cap_cmim on AVDD, and seven stages in none.
+Nine stages of 12.2 um square caps stopped neither the quantizer bench at ss_hot nor the power-up (0 of 6 each); a five-stage line with 21 um caps had stopped the whole modulator at 15.64 us.
 
-The clock generator now has no slow ramp and no node that can float: its delay lines are eleven short inverter stages that a set device presets while the phase is active, its gates are NANDs, and each nmos stack node has a 0.5u pmos keeper gated like the device below it, so that it sits at AVDD or at AVSS (cells/clkgen.sch); the DAC driver's NAND3 stacks have the same keepers (cells/dacdrv.sch).
+The clock generator now has no slow ramp and no node that can float: its delay lines are nine inverter stages of about 1.2 ns that a set device presets while the phase is active, its gates are NANDs, and each nmos stack node has a 0.5u pmos keeper gated like the device below it, so that it sits at AVDD or at AVSS (cells/clkgen.sch); the DAC driver's NAND3 stacks have the same keepers (cells/dacdrv.sch).
 CMP is held low through RST and first rises at the first fall of PH1 after it, so that the comparators do not regenerate slowly while AVDD comes up (they had stopped a run at 564 ns, AVDD at 1.86 V), nor evaluate in the gap after the release and get cut off by the precharge (three runs had stopped there, 14 to 16 ns after the release).
 The comparator's lq and lqb nodes still float (cells/strongarm.sch, another worker's cell), so a run can still meet this; the options stay at reltol 1e-3 without trtol, and abstol and vntol are left at their defaults.
