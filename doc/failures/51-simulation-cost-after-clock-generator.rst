@@ -16,3 +16,5 @@ At the 3.1 ms an iteration of the first record that is 7.6 CPU-seconds a clock; 
 With ideal phase sources at the clock generator's tt timing in its place (no clock generator devices), the same deck took 486 accepted and 56 rejected points a clock at 3.1 iterations a point, about 1,680 iterations or 5.4 CPU-seconds a clock: no clock generator gets the whole modulator under 4 CPU-seconds a clock on this bench.
 Of the about 550 accepted points a clock, about 200 fall in the 40 ns after each CLK edge (about 180 with ideal phases) and about 160 in the rest of the period, where the 10 ns maximum step alone asks for 90; a 50 ns maximum step took 10 % off.
 The clock generator's own share is about 100 rejected points a clock (the fast edges that follow its delay lines), 0.4 iterations a point and its 168 devices.
+
+reltol 1e-3 stays: on a 256-clock part at +0.8 FS from the fixture (16-clock preroll, the circuit of the first attempt), the sinc2-weighted means were +0.800130 at reltol 1e-3 and +0.800115 at reltol 1e-4, 0.0015 % FS apart against the 0.01 % FS allowed; reltol 1e-4 took 1,128 accepted and 387 rejected points a clock.
