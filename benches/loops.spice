@@ -23,7 +23,7 @@ vl1p y1p o1p 0
 vl1n y1n o1n 0
 vl2p y2p o2p 0
 vl2n y2n o2n 0
-xquant y2p y2n cmp ph2d avss q1 q2 q3 q4 q5 q6 q7 q8
+xquant y2p y2n cmp ph2d q1 q2 q3 q4 q5 q6 q7 q8
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
 + vmid avdd avss quantizer
 xdmid vmid avss cap_cmim w=81.6u l=81.6u
