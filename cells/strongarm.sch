@@ -203,3 +203,15 @@ C {opin.sym} 1400 60 0 0 {name=p6 lab=q}
 C {opin.sym} 1400 80 0 0 {name=p7 lab=qb}
 C {iopin.sym} 1400 100 0 0 {name=p8 lab=avdd}
 C {iopin.sym} 1400 120 0 0 {name=p9 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=MKQ l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=l201 lab=lq}
+C {lab_pin.sym} 1780 1200 0 0 {name=l202 lab=r}
+C {lab_pin.sym} 1820 1230 0 0 {name=l203 lab=avss}
+C {lab_pin.sym} 1820 1200 0 0 {name=l204 lab=avss}
+T {0.5u keeper: holds lq low while r has MLP1 off, where q is pulled low anyway, so the stack node never floats above AVDD} 1740 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MKQB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 0 {name=l205 lab=lqb}
+C {lab_pin.sym} 2080 1200 0 0 {name=l206 lab=s}
+C {lab_pin.sym} 2120 1230 0 0 {name=l207 lab=avss}
+C {lab_pin.sym} 2120 1200 0 0 {name=l208 lab=avss}
+T {as MKQ for lqb} 2040 1250 0 0 0.15 0.15 {}
