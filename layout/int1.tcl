@@ -298,7 +298,7 @@ proc switch_cell {} {
 
 # Row bounds: a row's device centre from the bottom of its lower channel, and its top
 proc row_y0 {bottom w nd} { return [expr {$bottom + 0.45 + ($nd - 1) * 0.9 + 1.0 + $w / 2.0}] }
-proc row_top {y0 w nu} { return [expr {$y0 + $w / 2.0 + 1.0 + ($nu - 1) * 0.9 + 0.25}] }
+proc row_top {y0 w nu} { return [expr {$y0 + $w / 2.0 + 1.0 + ($nu - 1) * 0.9 + 0.5}] }
 
 # Substrate or well tap under a row's supply track, tied to it at both ends
 proc row_tap {kind ch net x1 x2} {
@@ -395,7 +395,7 @@ proc ota_cell {} {
             set segs [list [list mn1_[incr na] {*}$a] [list mn2_[incr nb] {*}$b] [list mn1_[incr na] {*}$a]]
         }
         set xe [segrow mnu$r mnd$r $y0 1.0 2.0 $segs]
-        row_tap p mnd$r avss 0 [expr {$xe + 1.0}]
+        row_tap p mnd$r avss -1.5 [expr {$xe + 2.0}]
         close_chan mnu$r
         close_chan mnd$r
         set y [expr {[row_top $y0 2 [llength $up]] + 0.3}]
@@ -410,7 +410,7 @@ proc ota_cell {} {
         {mc2_1 hv_nmos 10 0.45 10 outp fp vcn top}
         {mc2_2 hv_nmos 10 0.45 10 outp fp vcn top}
         {mc1_2 hv_nmos 10 0.45 10 outn fn vcn top}}]
-    row_tap p mcd avss 128 [expr {$xe + 1.0}]
+    row_tap p mcd avss 127.5 [expr {$xe + 2.0}]
     close_chan mcu
     close_chan mcd
     set y [expr {[row_top $y0 10 3] + 2.5}]
@@ -436,12 +436,12 @@ proc ota_cell {} {
         }
         lappend segs [list dmi${r}_r {*}$dummy]
         set xe [segrow miu$r mid$r $y0 40 2.0 $segs]
-        row_tap n mid$r tail 38.5 [expr {$xe + 1.5}]
+        row_tap n mid$r tail 37.5 [expr {$xe + 2.0}]
         close_chan miu$r
         close_chan mid$r
         set y [row_top $y0 10 4]
     }
-    rect nwell 37 $well [expr {$xe + 3.0}] [expr {$y + 0.8}]
+    rect nwell 36.5 $well [expr {$xe + 3.0}] [expr {$y + 0.8}]
     set y [expr {$y + 3.0}]
 
     # tail sources, bias mirror and CMFB device
@@ -455,7 +455,7 @@ proc ota_cell {} {
         {mpb2 hv_pmos 2 4 1 vcn avdd ibias top}
         {mpt1 hv_pmos 5 1 3 tail avdd cmg top}
         {mpv hv_pmos 1.25 1 1 vbc avdd vbc top}}]
-    row_tap n ptd avdd 0 [expr {$xe + 1.0}]
+    row_tap n ptd avdd -1.5 [expr {$xe + 2.0}]
     close_chan ptu
     close_chan ptd
     set y [row_top $y0 8 5]
@@ -467,7 +467,7 @@ proc ota_cell {} {
     set xe [segrow pcu pcd $y0 140 2.0 {
         {mc3 hv_pmos 10 0.45 5 outn an vcp top}
         {mc4 hv_pmos 10 0.45 5 outp ap vcp top}}]
-    row_tap n pcd avdd 138 [expr {$xe + 1.0}]
+    row_tap n pcd avdd 137.5 [expr {$xe + 2.0}]
     close_chan pcu
     close_chan pcd
     set y [row_top $y0 10 3]
@@ -490,12 +490,12 @@ proc ota_cell {} {
         if {$r == 0} { lappend segs {mpr hv_pmos 4 12 1 vbp avdd vbp top} }
         set xe [segrow mpu$r mpd$r $y0 1.0 2.0 $segs]
         set xmax [expr {max($xmax, $xe)}]
-        row_tap n mpd$r avdd 0 [expr {$xe + 1.0}]
+        row_tap n mpd$r avdd -1.5 [expr {$xe + 2.0}]
         close_chan mpu$r
         close_chan mpd$r
         set y [row_top $y0 4 3]
     }
-    rect nwell -1.0 $well [expr {$xmax + 2.0}] [expr {$y + 0.8}]
+    rect nwell -2.5 $well [expr {$xmax + 3.0}] [expr {$y + 0.8}]
     set y [expr {$y + 3.5}]
 
     # CMFB switches, then their channel
