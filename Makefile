@@ -11,7 +11,7 @@ CORES ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists typ corners mc preroll test pytest signoff clean
+.PHONY: all netlists typ corners mc preroll test pytest signoff clean core
 
 all: netlists $(NOISE)
 
@@ -44,6 +44,25 @@ mc: all
 preroll: all
 	signoff sim $(CONFIG) preroll --corner ss_cold,ff_cold -j $(CORES) --out $(SIM).preroll
 	@cat $(SIM).preroll/spec/table.md
+
+# drawn first integrator: GDS, the schematic it is matched against (int1 without its wire
+# loads) and the picture in doc/
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+core: build/layout/int1.gds build/layout/int1.spice doc/int1_layout.png
+
+build/layout/int1.gds: layout/int1.tcl layout/extblock.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/int1.tcl > magic.log 2>&1 < /dev/null
+	$(PYTHON_EXE) layout/extblock.py $@
+
+build/layout/int1.spice: netlist/int1.spice
+	@mkdir -p build/layout
+	grep -v cparasitic $< > $@
+
+doc/int1_layout.png: build/layout/int1.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd width=900 -rd height=520
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -544,3 +544,307 @@ proc ota_cell {} {
         label $net c m4
     }
 }
+
+# Capacitor array: 48 units of 1 pF in six rows of eight, in a ring of dummy units.
+# Each half row of four units is one group, and a group and its mirror about the centre are
+# alike, so every group has its centroid in the middle of the array.
+#   row 5: Cu n (dn1-4) | Cs p
+#   row 4: Cs n         | Cu p (dp5-8)
+#   row 3: Ci1 n        | Ci1 p
+#   row 2: Ci1 p        | Ci1 n
+#   row 1: Cu p (dp1-4) | Cs n
+#   row 0: Cs p         | Cu n (dn5-8)
+# Top plates leave on TopMetal1 in the gaps between rows, bottom plates on Metal3 there,
+# and the DAC units' bottom plates on Metal4 in the gaps between columns.
+set unit 25.77
+set pitch 32.0
+set ax 0.0
+set ay 0.0
+set tm [expr {$unit / 2.0 - 0.2}]
+set m5 [expr {$unit / 2.0 + 0.6}]
+set halfrows {
+    0 L tp bsp  0 R tn dn  1 L tp dp  1 R tn bsn  2 L vgp y1p  2 R vgn y1n
+    3 L vgn y1n  3 R vgp y1p  4 L tn bsn  4 R tp dp  5 L tn dn  5 R tp bsp
+}
+proc cx {c} { expr {$::ax + $::pitch * $c} }
+proc cy {r} { expr {$::ay + $::pitch * $r} }
+proc xgap {c} { expr {[cx $c] - $::pitch / 2.0} }
+proc ygap {g} { expr {[cy $g] - $::pitch / 2.0} }
+
+# TopMetal1 from the top plate of unit c r to the line in gap g (g = r below it, r + 1 above)
+proc top_stub {c r g} {
+    set edge [expr {[cy $r] + ($g > $r ? 1 : -1) * ($::tm - 0.5)}]
+    rect m6 [expr {[cx $c] - 1.5}] $edge [expr {[cx $c] + 1.5}] [ygap $g]
+}
+
+# Metal5 from the bottom plate of unit c r into gap g, down to Metal3 there
+proc bottom_stub {c r g} {
+    set x [expr {[cx $c] + 6.0}]
+    set edge [expr {[cy $r] + ($g > $r ? 1 : -1) * ($::m5 - 0.5)}]
+    rect m5 [expr {$x - 0.5}] $edge [expr {$x + 0.5}] [ygap $g]
+    via 3 5 $x [ygap $g]
+}
+
+# Metal5 from the bottom plate of unit c r sideways to x, down to Metal4 there
+proc side_stub {c r x} {
+    set edge [expr {[cx $c] + ($x > [cx $c] ? 1 : -1) * ($::m5 - 0.5)}]
+    rect m5 $edge [expr {[cy $r] - 0.5}] $x [expr {[cy $r] + 0.5}]
+    via 4 5 $x [cy $r]
+}
+
+proc int1_cell {} {
+    global unit pitch halfrows tgpin tgbox ax ay tm m5
+    cellname create int1
+    load int1
+    set ::chans {}
+    set ::trunks {}
+    set cap [gen cap_cmim [list w $unit l $unit doports 0]]
+
+    # floorplan: the OTA west of the array, both over a row of switches with its channel
+    set ota_x [expr {$ax - 390.0}]
+    set ota_y [expr {$ay - 40.6}]
+    set y_c0 [expr {$ay - 60.0}]
+    set yt [expr {$y_c0 - 1.2 - [lindex $tgbox 3]}]
+    set x_tp [expr {$ax - 54.9}]
+    set x_tn [expr {$ax - 61.3}]
+    set x_bsp [expr {$ax - 56.1}]
+    set x_bsn [expr {$ax - 62.5}]
+    set x_y1p [expr {$ax - 67.7}]
+    set x_y1n [expr {$ax - 68.9}]
+    set x_vgp [expr {$ax - 74.1}]
+    set x_vgn [expr {$ax - 75.3}]
+    set x_inp [expr {$ota_x + 310.0}]
+    set x_inn [expr {$ota_x + 311.0}]
+
+    # units
+    for {set r -1} {$r <= 6} {incr r} {
+        for {set c -1} {$c <= 8} {incr c} {
+            place $cap c${c}_$r [cx $c] [cy $r]
+        }
+    }
+
+    # plates joined along each half row: top plates on TopMetal1, bottom plates on Metal5
+    # but for the DAC units
+    foreach {r side top bottom} $halfrows {
+        set c0 [expr {$side eq "L" ? 0 : 4}]
+        for {set c $c0} {$c < $c0 + 3} {incr c} {
+            set x1 [expr {[cx $c] + $tm - 0.5}]
+            set x2 [expr {[cx [expr {$c + 1}]] - $tm + 0.5}]
+            rect m6 $x1 [expr {[cy $r] - 1.5}] $x2 [expr {[cy $r] + 1.5}]
+            if {$bottom ni {dp dn}} {
+                set x1 [expr {[cx $c] + $m5 - 0.5}]
+                set x2 [expr {[cx [expr {$c + 1}]] - $m5 + 0.5}]
+                rect m5 $x1 [expr {[cy $r] - 1.0}] $x2 [expr {[cy $r] + 1.0}]
+            }
+        }
+    }
+
+    # top plates into the row gaps: {gap net x_from x_to {c r ...}}
+    foreach {g net x1 x2 units} [list \
+        0 tn $x_tn [cx 7] {4 0 5 0 6 0 7 0} \
+        1 tp $x_tp [cx 3] {0 0 1 0 2 0 3 0 0 1 1 1 2 1 3 1} \
+        1 tn [cx 4] [cx 7] {4 0 5 0 6 0 7 0 4 1 5 1 6 1 7 1} \
+        2 vgn [xgap 4] [cx 7] {4 2 5 2 6 2 7 2} \
+        3 vgp $x_inp [cx 7] {0 2 1 2 2 2 3 2 4 3 5 3 6 3 7 3} \
+        4 vgn $x_inn [xgap 4] {0 3 1 3 2 3 3 3} \
+        5 tn $x_tn [cx 3] {0 4 1 4 2 4 3 4 0 5 1 5 2 5 3 5} \
+        5 tp [cx 4] [cx 7] {4 4 5 4 6 4 7 4 4 5 5 5 6 5 7 5} \
+        6 tp $x_tp [cx 7] {4 5 5 5 6 5 7 5}] {
+        hwire m6 [ygap $g] $x1 $x2 2.0
+        foreach {c r} $units { top_stub $c $r $g }
+    }
+    via 6 7 [xgap 4] [ygap 2]
+    via 6 7 [xgap 4] [ygap 4]
+    vwire m7 [xgap 4] [ygap 2] [ygap 4] 2.0
+
+    # bottom plates into the row gaps
+    foreach {g net x1 x2 units} [list \
+        0 bsp $x_bsp [expr {[cx 3] + 6}] {0 0 1 0 2 0 3 0} \
+        1 bsn $x_bsn [expr {[cx 7] + 6}] {4 1 5 1 6 1 7 1} \
+        2 y1n [xgap 4] [expr {[cx 7] + 6}] {4 2 5 2 6 2 7 2} \
+        3 y1p $x_y1p [expr {[cx 7] + 6}] {0 2 1 2 2 2 3 2 4 3 5 3 6 3 7 3} \
+        4 y1n $x_y1n [xgap 4] {0 3 1 3 2 3 3 3} \
+        5 bsn $x_bsn [expr {[cx 3] + 6}] {0 4 1 4 2 4 3 4} \
+        6 bsp $x_bsp [expr {[cx 7] + 6}] {4 5 5 5 6 5 7 5}] {
+        hwire m3 [ygap $g] $x1 $x2 0.6
+        foreach {c r} $units { bottom_stub $c $r $g }
+    }
+    via 3 4 [xgap 4] [ygap 2]
+    via 3 4 [xgap 4] [ygap 4]
+    vwire m4 [xgap 4] [ygap 2] [ygap 4] 0.6
+
+    # dummy ring: plates shorted through TopVia1 on a tab outwards, bottom plates joined
+    # into one ring of Metal5 that goes to AVSS at the lower left corner
+    set ring {}
+    for {set c -1} {$c <= 8} {incr c} { lappend ring $c -1 }
+    for {set r 0} {$r <= 6} {incr r} { lappend ring 8 $r }
+    for {set c 7} {$c >= -1} {incr c -1} { lappend ring $c 6 }
+    for {set r 5} {$r >= 0} {incr r -1} { lappend ring -1 $r }
+    lappend ring -1 -1
+    set last {}
+    foreach {c r} $ring {
+        set dx [expr {$c == -1 ? -1 : ($c == 8 ? 1 : 0)}]
+        set dy [expr {$dx != 0 ? 0 : ($r == -1 ? -1 : 1)}]
+        set x [cx $c]
+        set y [cy $r]
+        rect m5 [expr {$x + $dx * ($m5 - 0.5) - abs($dy)}] [expr {$y + $dy * ($m5 - 0.5) - abs($dx)}] \
+            [expr {$x + $dx * 16.5 + abs($dy)}] [expr {$y + $dy * 16.5 + abs($dx)}]
+        rect m6 [expr {$x + $dx * ($tm - 0.5) - abs($dy)}] [expr {$y + $dy * ($tm - 0.5) - abs($dx)}] \
+            [expr {$x + $dx * 15.85 + abs($dy)}] [expr {$y + $dy * 15.85 + abs($dx)}]
+        via 5 6 [expr {$x + $dx * 15.0}] [expr {$y + $dy * 15.0}]
+        if {$last ne ""} {
+            lassign $last px py
+            rect m5 [expr {min($x, $px) - 1.0}] [expr {min($y, $py) - 1.0}] [expr {max($x, $px) + 1.0}] [expr {max($y, $py) + 1.0}]
+        }
+        set last [list $x $y]
+    }
+    set x_ring [expr {[cx -1] - 17.7}]
+    rect m5 [expr {[cx -1] - 16.0}] [expr {[cy -1] - 0.5}] [expr {$x_ring - 0.3}] [expr {[cy -1] + 0.5}]
+    via 4 5 $x_ring [cy -1]
+    vwire m4 $x_ring [cy -1] [expr {$yt - 4.4}] 0.6
+    via 3 4 $x_ring [expr {$yt - 4.4}]
+
+    # DAC units' bottom plates down the column gaps: units 1-4 on the left of their column,
+    # 5-8 on the right, so that the middle gap is left for the Ci1 crossings
+    for {set c 0} {$c < 8} {incr c} {
+        set k [expr {$c + 1}]
+        if {$c < 4} {
+            set x_dp [expr {[xgap $c] + 2.0}]
+            set x_dn [expr {[xgap $c] + 1.0}]
+            set r_dp 1
+            set r_dn 5
+        } else {
+            set x_dp [expr {[xgap [expr {$c + 1}]] - 2.0}]
+            set x_dn [expr {[xgap [expr {$c + 1}]] - 1.0}]
+            set r_dp 4
+            set r_dn 0
+        }
+        side_stub $c $r_dp $x_dp
+        side_stub $c $r_dn $x_dn
+        set dac($k) [list $x_dp [cy $r_dp] $x_dn [cy $r_dn]]
+    }
+
+    # switch row and its channel
+    chan glob $y_c0 1 {ph1d ph1db}
+    chan misc [expr {$y_c0 + 1.8}] 1 {vinp vinn vcmi ph1 ph1b ph2 ph2b ph2d ph2db rst rstb bsp bsn tp tn vgp vgn y1p y1n}
+    chan dref [expr {$y_c0 + 1.8}] 1 {vrefp vrefn}
+    set top [expr {$yt + [lindex $tgbox 3]}]
+    set k 0
+    foreach {name a b en enb} {
+        xsip vinp bsp ph1d ph1db  xsin vinn bsn ph1d ph1db  xsbs1 bsp bsn ph2d ph2db  xsbs2 bsp bsn ph2d ph2db
+        xtcp tp vcmi ph1 ph1b  xtcn tn vcmi ph1 ph1b
+        xtvp1 tp vgp ph2 ph2b  xtvp2 tp vgp ph2 ph2b  xtvp3 tp vgp ph2 ph2b  xtvp4 tp vgp ph2 ph2b
+        xtvn1 tn vgn ph2 ph2b  xtvn2 tn vgn ph2 ph2b  xtvn3 tn vgn ph2 ph2b  xtvn4 tn vgn ph2 ph2b
+        xrsp vgp y1p rst rstb  xrsn vgn y1n rst rstb} {
+        set x [expr {$ax - 114.6 + 6.4 * $k}]
+        place tgate $name $x $yt
+        foreach pin {a b en enb} {
+            set net [set $pin]
+            pin_to_track [expr {$net in {ph1d ph1db} ? "glob" : "misc"}] $net [expr {$x + [dict get $tgpin $pin]}] $top
+        }
+        incr k
+    }
+    for {set k 1} {$k <= 8} {incr k} {
+        set c [expr {$k - 1}]
+        chan dac$k [expr {$y_c0 + 3.6}] 1 [list hi$k hib$k lo$k lob$k dn$k dp$k]
+        set j 0
+        foreach {name a b en enb} [list \
+            xdsh$k dp$k dn$k ph1d ph1db  xdhp$k dp$k vrefp hi$k hib$k  xdlp$k dp$k vrefn lo$k lob$k \
+            xdhn$k dn$k vrefn hi$k hib$k  xdln$k dn$k vrefp lo$k lob$k] {
+            set x [expr {[xgap $c] + 3.8 + 6.4 * $j}]
+            place tgate $name $x $yt
+            foreach pin {a b en enb} {
+                set net [set $pin]
+                set ch [expr {$net in {ph1d ph1db} ? "glob" : ($net in {vrefp vrefn} ? "dref" : "dac$k")}]
+                pin_to_track $ch $net [expr {$x + [dict get $tgpin $pin]}] $top
+            }
+            incr j
+        }
+        lassign $dac($k) x_dp y_dp x_dn y_dn
+        foreach {net x y} [list dp$k $x_dp $y_dp dn$k $x_dn $y_dn] {
+            vwire m4 $x $y [ty dac$k $net] 0.6
+            via 3 4 $x [ty dac$k $net]
+            reach dac$k $net $x
+        }
+        foreach net [list hi$k hib$k lo$k lob$k] {
+            set x [expr {[xgap $c] + 0.6}]
+            reach dac$k $net $x
+            pin $net m3 $x [ty dac$k $net] 0.4
+        }
+        close_chan dac$k
+    }
+
+    # array nets down the bus to the channel
+    foreach {net x layer from} [list tp $x_tp 7 [ygap 1] tn $x_tn 7 [ygap 0] \
+        bsp $x_bsp 4 [ygap 0] bsn $x_bsn 4 [ygap 1] y1p $x_y1p 4 [ygap 3] y1n $x_y1n 4 [ygap 4] \
+        vgp $x_vgp 4 [ygap 3] vgn $x_vgn 4 [ygap 4]] {
+        set y [ty misc $net]
+        via 3 $layer $x $y
+        reach misc $net $x
+    }
+    foreach {net x gaps} [list tp $x_tp {1 6} tn $x_tn {0 5}] {
+        foreach g $gaps { via 6 7 $x [ygap $g] }
+        vwire m7 $x [ty misc $net] [ygap [lindex $gaps 1]] 2.0
+    }
+    foreach {net x gaps} [list bsp $x_bsp {0 6} bsn $x_bsn {1 5} y1p $x_y1p 3 y1n $x_y1n 4] {
+        foreach g $gaps { via 3 4 $x [ygap $g] }
+        vwire m4 $x [ty misc $net] [ygap [lindex $gaps end]] 0.6
+    }
+    foreach {net x g} [list vgp $x_vgp 3 vgn $x_vgn 4] {
+        via 4 6 $x [ygap $g]
+        vwire m4 $x [ty misc $net] [ygap $g] 0.6
+    }
+
+    # OTA1, its inputs on the virtual-ground lines, its control lines down to the channel
+    place ota1 xota $ota_x $ota_y
+    via 4 6 $x_inp [ygap 3]
+    vwire m4 $x_inp [ygap 3] [expr {$ota_y + 130.0}] 0.5
+    via 4 6 $x_inn [ygap 4]
+    foreach {net track k} {vcmi vcmi 15 ph1 ph1 16 ph1b ph1b 17 ph2 ph2 18 ph2b ph2b 19 rst rst 20 rstb rstb 21} {
+        set x [expr {$ota_x - 2.0 - $k}]
+        set y [lindex [dict get $::ota_trunks [lindex {vcm ph1 ph1b ph2 ph2b rst rstb} [expr {$k - 15}]]] 1]
+        vwire m4 $x [expr {$ota_y + $y}] [ty misc $track] 0.5
+        via 3 4 $x [ty misc $track]
+        reach misc $track $x
+    }
+    close_chan glob
+    close_chan misc
+    close_chan dref
+
+    # supply rails of the switch row, to the OTA's supply trunks
+    set x_end [expr {[xgap 8]}]
+    foreach {net dy k} {avss -4.4 0 avdd 12.8 1} {
+        set x [expr {$ota_x - 2.0 - $k}]
+        set y [expr {$yt + $dy}]
+        hwire m3 $y $x [expr {$ax - 118.4}] 0.8
+        via 3 4 $x $y
+        set lo [lindex [dict get $::ota_trunks $net] 1]
+        vwire m4 $x $y [expr {$ota_y + $lo}] 0.5
+        pin $net m3 [expr {$x - 0.6}] $y 0.6
+    }
+
+    # pins
+    foreach {net ch} {vinp misc vinn misc vcmi misc ph1 misc ph1b misc ph2 misc ph2b misc ph2d misc ph2db misc
+                      rst misc rstb misc ph1d glob ph1db glob vrefp dref vrefn dref} {
+        lassign [dict get $::chans $ch $net] y lo hi
+        pin $net m3 [expr {$lo + 0.3}] $y 0.4
+    }
+    pin y1p m4 $x_y1p [expr {[ty misc y1p] + 3.0}] 0.6
+    pin y1n m4 $x_y1n [expr {[ty misc y1n] + 3.0}] 0.6
+    foreach {net trunk} {o1n outp o1p outn ibias ibias} {
+        lassign [dict get $::ota_trunks $trunk] x lo hi
+        pin $net m4 [expr {$ota_x + $x}] [expr {$ota_y + $hi}] 0.5
+    }
+}
+
+# Build
+tgate_cell
+switch_cell
+ota_cell
+set ota_trunks $trunks
+int1_cell
+load int1
+select top cell
+puts "int1 box [box values]"
+gds write $out
+quit -noprompt
