@@ -1,0 +1,108 @@
+* Drawn first integrator alone: settling to 0.1 % for a 0.5 FS charge packet in phase 2
+.include $ROOT/netlist/int1.spice
+
+* RST is released on the rise of CLK at 2T. The DAC units are left floating during reset, so
+* the first two clocks run with zero input while their bottom plates find the reference level.
+* The 25 mV input steps in during phase 2 of clock 3, is sampled in phase 1 of clock 4 and is
+* integrated in phase 2 of clock 4. The DAC code is 4 of 8, so the DAC adds no charge.
+.param period=976.5625n
+.param half={period/2}
+
+* supplies, bias currents, reference and VCMI as on die
+vavdd avdds 0 {vdd}
+ravdd avdds avdd 1
+ib1 ib1 0 10u
+vrefp refps 0 1.225
+vrefn refns 0 1.175
+rrefp refps vrefp 100
+rrefn refns vrefn 100
+vcm0 vcm0 0 1.2
+rcm vcm0 vcmi 10k
+xccm vcmi 0 cap_cmim w=81.65u l=81.65u
+
+* sense lines, 25 mV differential about 1.2 V, through Rin as in the modulator
+vsp sps 0 pwl(0 1.2 {3.6*period} 1.2 {3.6*period + 10n} 1.2125)
+vsn sns 0 pwl(0 1.2 {3.6*period} 1.2 {3.6*period + 10n} 1.1875)
+xrip sps vip 0 rppd w=1u l=19u b=0
+xrin sns vin 0 rppd w=1u l=19u b=0
+
+* phases at the AVDD level through 50 ohm, 1 ns edges; PH1 starts high so the first
+* operating point has the sampling switches closed
+vph1 p1s 0 pulse({vdd} 0 {half - 5n} 1n 1n {half + 9n} {period})
+vph1b p1bs 0 pulse(0 {vdd} {half - 5n} 1n 1n {half + 9n} {period})
+vph1d p1ds 0 pulse({vdd} 0 {half - 2n} 1n 1n {half + 9n} {period})
+vph1db p1dbs 0 pulse(0 {vdd} {half - 2n} 1n 1n {half + 9n} {period})
+vph2 p2s 0 pulse(0 {vdd} {half + 8n} 1n 1n {half - 17n} {period})
+vph2b p2bs 0 pulse({vdd} 0 {half + 8n} 1n 1n {half - 17n} {period})
+vph2d p2ds 0 pulse(0 {vdd} {half + 11n} 1n 1n {half - 17n} {period})
+vph2db p2dbs 0 pulse({vdd} 0 {half + 11n} 1n 1n {half - 17n} {period})
+vrst rsts 0 pwl(0 {vdd} {2*period} {vdd} {2*period + 1n} 0)
+vrstb rstbs 0 pwl(0 0 {2*period} 0 {2*period + 1n} {vdd})
+rph1 p1s ph1 50
+rph1b p1bs ph1b 50
+rph1d p1ds ph1d 50
+rph1db p1dbs ph1db 50
+rph2 p2s ph2 50
+rph2b p2bs ph2b 50
+rph2d p2ds ph2d 50
+rph2db p2dbs ph2db 50
+rrst rsts rst 50
+rrstb rstbs rstb 50
+
+* DAC code 4 of 8 through the real drivers
+vhi hi 0 {vdd}
+xdrv1 hi 0 ph2d rst hi1 hib1 lo1 lob1 avdd 0 dacdrv
+xdrv2 hi 0 ph2d rst hi2 hib2 lo2 lob2 avdd 0 dacdrv
+xdrv3 hi 0 ph2d rst hi3 hib3 lo3 lob3 avdd 0 dacdrv
+xdrv4 hi 0 ph2d rst hi4 hib4 lo4 lob4 avdd 0 dacdrv
+xdrv5 0 hi ph2d rst hi5 hib5 lo5 lob5 avdd 0 dacdrv
+xdrv6 0 hi ph2d rst hi6 hib6 lo6 lob6 avdd 0 dacdrv
+xdrv7 0 hi ph2d rst hi7 hib7 lo7 lob7 avdd 0 dacdrv
+xdrv8 0 hi ph2d rst hi8 hib8 lo8 lob8 avdd 0 dacdrv
+
+xint1 vip vin vrefp vrefn vcmi y1p y1n y1p y1n
++ hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
++ ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ib1 avdd 0 int1
+
+* The second integrator's input branches on y1, switched as in int2: Cy2d (eight 125 fF
+* units) reaches vg2 only while PH1D is high, and Cy2s (four units) samples y1 on its bottom
+* plate in PH1D and dumps into the other side's vg2 in PH2. The virtual grounds and vmid
+* stand at 1.2 V through 1 kohm.
+vvg vgs 0 1.2
+rvg2p vgs vg2p 1k
+rvg2n vgs vg2n 1k
+rvmid vgs vmid 1k
+xcy2dp ydp y1p cap_cmim w=9.075u l=9.075u m=8
+xcy2dn ydn y1n cap_cmim w=9.075u l=9.075u m=8
+xydp ydp vg2p ph1d ph1db avdd 0 tgate
+xydn ydn vg2n ph1d ph1db avdd 0 tgate
+xyp y1p bysp ph1d ph1db avdd 0 tgate
+xyn y1n bysn ph1d ph1db avdd 0 tgate
+xysh bysp bysn ph2d ph2db avdd 0 tgate
+xcy2sp typ bysp cap_cmim w=9.075u l=9.075u m=4
+xcy2sn tyn bysn cap_cmim w=9.075u l=9.075u m=4
+xtmp typ vmid ph1 ph1b avdd 0 tgate
+xtmn tyn vmid ph1 ph1b avdd 0 tgate
+xtvp typ vg2n ph2 ph2b avdd 0 tgate
+xtvn tyn vg2p ph2 ph2b avdd 0 tgate
+
+.save v(y1p) v(y1n) v(ph2)
+.tran 0.1n {5*period} 0 0.5n
+
+.control
+run
+let y1 = v(y1p) - v(y1n)
+
+* PH2 of the measured phase, the step and its 0.1 % band
+let vhalf = vecmax(v(ph2))/2
+meas tran t_ph2 when v(ph2)=$&vhalf rise=5
+meas tran y1_start find y1 at=4.396e-6
+meas tran y1_final find y1 at=4.872e-6
+let band = 1e-3*abs(y1_final - y1_start)
+let error = abs(y1 - y1_final) - band
+meas tran t_in when error=0 cross=last from=4.4025e-6 to=4.872e-6
+let t_settle_ns = 1e9*(t_in - t_ph2)
+let step_mv = 1e3*(y1_final - y1_start)
+print t_settle_ns step_mv
+.endc
+.end
