@@ -359,14 +359,15 @@ proc ota_cell {} {
     cellname create ota1
     load ota1
 
-    # trunks: bias and supplies to the left, the pair's gates and the outputs to the right
+    # trunks: bias and supplies to the left, the pair's gates and the outputs to the right.
+    # Each output trunk is beside the input it feeds back to, so that p and n see alike.
     set k 0
-    foreach net {avss avdd fn fp vbn tail ibias vcn vcp vbc cmg vbp an ap cmfb vcm ph1 ph1b ph2 ph2b rst rstb} {
+    foreach net {avss fn vbn fp avdd an vbp ap tail ibias vcn vcp vbc cmg cmfb vcm ph1 ph1b ph2 ph2b rst rstb} {
         trunk $net [expr {-2.0 - $k}]
         incr k
     }
     set k 0
-    foreach net {outp outn inp inn} {
+    foreach net {outn inp inn outp} {
         trunk $net [expr {308.0 + $k}]
         incr k
     }
@@ -378,7 +379,7 @@ proc ota_cell {} {
     set nb 0
     set y 0
     for {set r 0} {$r < 13} {incr r} {
-        set up [expr {$r == 6 ? {fn fp vbn vcp vbc} : {fn fp vbn}}]
+        set up [expr {$r == 6 ? {vcp avss fn vbn fp avss2 vbc} : ($r % 2 ? {fp vbn fn} : {fn vbn fp})}]
         set y0 [row_y0 $y 2 1]
         chan mnu$r [expr {$y0 + 2.0}] 1 $up
         chan mnd$r [expr {$y0 - 2.0}] -1 avss
@@ -396,6 +397,16 @@ proc ota_cell {} {
         }
         set xe [segrow mnu$r mnd$r $y0 1.0 2.0 $segs]
         row_tap p mnd$r avss -1.5 [expr {$xe + 2.0}]
+        if {$r == 6} {
+            # AVSS tracks keep vcp and vbc off the folding nodes
+            reach mnu$r avss $xe
+            reach mnu$r avss2 -1.0
+            set y2 [ty mnu$r avss2]
+            via 3 4 [expr {$xe + 1.5}] $y2
+            via 3 4 [expr {$xe + 1.5}] [ty mnd$r avss]
+            vwire m4 [expr {$xe + 1.5}] [ty mnd$r avss] $y2 0.5
+            reach mnu$r avss2 [expr {$xe + 1.5}]
+        }
         close_chan mnu$r
         close_chan mnd$r
         set y [expr {[row_top $y0 2 [llength $up]] + 0.3}]
@@ -403,8 +414,8 @@ proc ota_cell {} {
 
     # cascodes MC1 and MC2, common centroid
     set y0 [row_y0 $y 10 3]
-    chan mcu [expr {$y0 + 6.0}] 1 {outn outp vcn}
-    chan mcd [expr {$y0 - 6.0}] -1 {avss fn fp}
+    chan mcu [expr {$y0 + 6.0}] 1 {outn vcn outp}
+    chan mcd [expr {$y0 - 6.0}] -1 {fn avss fp}
     set xe [segrow mcu mcd $y0 130 2.0 {
         {mc1_1 hv_nmos 10 0.45 10 outn fn vcn top}
         {mc2_1 hv_nmos 10 0.45 10 outp fp vcn top}
@@ -424,7 +435,7 @@ proc ota_cell {} {
     set nb 0
     for {set r 0} {$r < 4} {incr r} {
         set y0 [row_y0 [expr {$y + 0.6}] 10 1]
-        chan miu$r [expr {$y0 + 6.0}] 1 {fn fp inp inn}
+        chan miu$r [expr {$y0 + 6.0}] 1 [expr {$r % 2 ? {fp inn inp fn} : {fn inp inn fp}}]
         chan mid$r [expr {$y0 - 6.0}] -1 tail
         set segs [list [list dmi${r}_l {*}$dummy]]
         for {set k 0} {$k < 13} {incr k} {
@@ -462,8 +473,8 @@ proc ota_cell {} {
 
     # PMOS cascodes
     set y0 [row_y0 $y 10 3]
-    chan pcu [expr {$y0 + 6.0}] 1 {outn outp vcp}
-    chan pcd [expr {$y0 - 6.0}] -1 {avdd an ap}
+    chan pcu [expr {$y0 + 6.0}] 1 {outn vcp outp}
+    chan pcd [expr {$y0 - 6.0}] -1 {an avdd ap}
     set xe [segrow pcu pcd $y0 140 2.0 {
         {mc3 hv_pmos 10 0.45 5 outn an vcp top}
         {mc4 hv_pmos 10 0.45 5 outp ap vcp top}}]
@@ -480,7 +491,7 @@ proc ota_cell {} {
     set xmax 0
     for {set r 0} {$r < 4} {incr r} {
         set y0 [row_y0 $y 4 1]
-        chan mpu$r [expr {$y0 + 3.0}] 1 {an ap vbp}
+        chan mpu$r [expr {$y0 + 3.0}] 1 [expr {$r % 2 ? {ap vbp an} : {an vbp ap}}]
         chan mpd$r [expr {$y0 - 3.0}] -1 avdd
         if {$r % 2} {
             set segs [list [list mp2_[incr nb] {*}$b] [list mp1_[incr na] {*}$a] [list mp1_[incr na] {*}$a] [list mp2_[incr nb] {*}$b]]
@@ -502,7 +513,7 @@ proc ota_cell {} {
     global swbox swpin
     set cy [expr {$y - [lindex $swbox 1]}]
     set ctop [expr {$cy + [lindex $swbox 3]}]
-    chan sw [expr {$ctop + 1.2}] 1 {rpt rpb rnt rnb vcm vbc outp outn cmfb ph1 ph1b ph2 ph2b rst rstb cmg vcn vbn vbp vcp}
+    chan sw [expr {$ctop + 1.2}] 1 {ph1 ph1b ph2 ph2b rst rstb vbn rpt rpb vcm rnb rnt vcn outp cmfb outn vbc cmg vbp vcp}
     set k 0
     foreach {a b en enb} {rpt vcm ph2 ph2b  rpb vbc ph2 ph2b  rnt vcm ph2 ph2b  rnb vbc ph2 ph2b
                           rpt outp ph1 ph1b  rpb cmfb ph1 ph1b  rnt outn ph1 ph1b  rnb cmfb ph1 ph1b
@@ -613,8 +624,8 @@ proc int1_cell {} {
     set x_y1n [expr {$ax - 68.9}]
     set x_vgp [expr {$ax - 74.1}]
     set x_vgn [expr {$ax - 75.3}]
-    set x_inp [expr {$ota_x + 310.0}]
-    set x_inn [expr {$ota_x + 311.0}]
+    set x_inp [expr {$ota_x + 309.0}]
+    set x_inn [expr {$ota_x + 310.0}]
 
     # units
     for {set r -1} {$r <= 6} {incr r} {
@@ -644,34 +655,48 @@ proc int1_cell {} {
         0 tn $x_tn [cx 7] {4 0 5 0 6 0 7 0} \
         1 tp $x_tp [cx 3] {0 0 1 0 2 0 3 0 0 1 1 1 2 1 3 1} \
         1 tn [cx 4] [cx 7] {4 0 5 0 6 0 7 0 4 1 5 1 6 1 7 1} \
+        2 vgp $x_inp [expr {[xgap 4] - 4.5}] {0 2 1 2 2 2 3 2} \
         2 vgn [xgap 4] [cx 7] {4 2 5 2 6 2 7 2} \
-        3 vgp $x_inp [cx 7] {0 2 1 2 2 2 3 2 4 3 5 3 6 3 7 3} \
         4 vgn $x_inn [xgap 4] {0 3 1 3 2 3 3 3} \
+        4 vgp [expr {[xgap 4] + 4.5}] [cx 7] {4 3 5 3 6 3 7 3} \
         5 tn $x_tn [cx 3] {0 4 1 4 2 4 3 4 0 5 1 5 2 5 3 5} \
         5 tp [cx 4] [cx 7] {4 4 5 4 6 4 7 4 4 5 5 5 6 5 7 5} \
         6 tp $x_tp [cx 7] {4 5 5 5 6 5 7 5}] {
         hwire m6 [ygap $g] $x1 $x2 2.0
         foreach {c r} $units { top_stub $c $r $g }
     }
-    via 6 7 [xgap 4] [ygap 2]
-    via 6 7 [xgap 4] [ygap 4]
+
+    # Ci1 crossing in the middle: vgn on TopMetal1, vgp over it on TopMetal2
+    vwire m6 [xgap 4] [ygap 2] [ygap 4] 2.0
+    set xw [expr {[xgap 4] - 4.5}]
+    set xe [expr {[xgap 4] + 4.5}]
+    via 6 7 $xw [ygap 2]
+    via 6 7 $xe [ygap 4]
+    hwire m7 [ygap 2] $xw [xgap 4] 2.0
     vwire m7 [xgap 4] [ygap 2] [ygap 4] 2.0
+    hwire m7 [ygap 4] [xgap 4] $xe 2.0
 
     # bottom plates into the row gaps
     foreach {g net x1 x2 units} [list \
         0 bsp $x_bsp [expr {[cx 3] + 6}] {0 0 1 0 2 0 3 0} \
         1 bsn $x_bsn [expr {[cx 7] + 6}] {4 1 5 1 6 1 7 1} \
+        2 y1p $x_y1p [expr {[xgap 4] - 4.5}] {0 2 1 2 2 2 3 2} \
         2 y1n [xgap 4] [expr {[cx 7] + 6}] {4 2 5 2 6 2 7 2} \
-        3 y1p $x_y1p [expr {[cx 7] + 6}] {0 2 1 2 2 2 3 2 4 3 5 3 6 3 7 3} \
         4 y1n $x_y1n [xgap 4] {0 3 1 3 2 3 3 3} \
+        4 y1p [expr {[xgap 4] + 4.5}] [expr {[cx 7] + 6}] {4 3 5 3 6 3 7 3} \
         5 bsn $x_bsn [expr {[cx 3] + 6}] {0 4 1 4 2 4 3 4} \
         6 bsp $x_bsp [expr {[cx 7] + 6}] {4 5 5 5 6 5 7 5}] {
         hwire m3 [ygap $g] $x1 $x2 0.6
         foreach {c r} $units { bottom_stub $c $r $g }
     }
-    via 3 4 [xgap 4] [ygap 2]
-    via 3 4 [xgap 4] [ygap 4]
+
+    # and under it y1n on Metal3, y1p on Metal4
+    vwire m3 [xgap 4] [ygap 2] [ygap 4] 0.6
+    via 3 4 $xw [ygap 2]
+    via 3 4 $xe [ygap 4]
+    hwire m4 [ygap 2] $xw [xgap 4] 0.6
     vwire m4 [xgap 4] [ygap 2] [ygap 4] 0.6
+    hwire m4 [ygap 4] [xgap 4] $xe 0.6
 
     # dummy ring: plates shorted through TopVia1 on a tab outwards, bottom plates joined
     # into one ring of Metal5 that goes to AVSS at the lower left corner
@@ -726,7 +751,7 @@ proc int1_cell {} {
 
     # switch row and its channel
     chan glob $y_c0 1 {ph1d ph1db}
-    chan misc [expr {$y_c0 + 1.8}] 1 {vinp vinn vcmi ph1 ph1b ph2 ph2b ph2d ph2db rst rstb bsp bsn tp tn vgp vgn y1p y1n}
+    chan misc [expr {$y_c0 + 1.8}] 1 {vinp vinn ph1 ph1b ph2 ph2b ph2d ph2db rst rstb bsp tp vgp y1p y1n vgn tn bsn vcmi}
     chan dref [expr {$y_c0 + 1.8}] 1 {vrefp vrefn}
     set top [expr {$yt + [lindex $tgbox 3]}]
     set k 0
@@ -776,8 +801,8 @@ proc int1_cell {} {
 
     # array nets down the bus to the channel
     foreach {net x layer from} [list tp $x_tp 7 [ygap 1] tn $x_tn 7 [ygap 0] \
-        bsp $x_bsp 4 [ygap 0] bsn $x_bsn 4 [ygap 1] y1p $x_y1p 4 [ygap 3] y1n $x_y1n 4 [ygap 4] \
-        vgp $x_vgp 4 [ygap 3] vgn $x_vgn 4 [ygap 4]] {
+        bsp $x_bsp 4 [ygap 0] bsn $x_bsn 4 [ygap 1] y1p $x_y1p 4 [ygap 2] y1n $x_y1n 4 [ygap 4] \
+        vgp $x_vgp 4 [ygap 2] vgn $x_vgn 4 [ygap 4]] {
         set y [ty misc $net]
         via 3 $layer $x $y
         reach misc $net $x
@@ -786,23 +811,23 @@ proc int1_cell {} {
         foreach g $gaps { via 6 7 $x [ygap $g] }
         vwire m7 $x [ty misc $net] [ygap [lindex $gaps 1]] 2.0
     }
-    foreach {net x gaps} [list bsp $x_bsp {0 6} bsn $x_bsn {1 5} y1p $x_y1p 3 y1n $x_y1n 4] {
+    foreach {net x gaps} [list bsp $x_bsp {0 6} bsn $x_bsn {1 5} y1p $x_y1p 2 y1n $x_y1n 4] {
         foreach g $gaps { via 3 4 $x [ygap $g] }
         vwire m4 $x [ty misc $net] [ygap [lindex $gaps end]] 0.6
     }
-    foreach {net x g} [list vgp $x_vgp 3 vgn $x_vgn 4] {
+    foreach {net x g} [list vgp $x_vgp 2 vgn $x_vgn 4] {
         via 4 6 $x [ygap $g]
         vwire m4 $x [ty misc $net] [ygap $g] 0.6
     }
 
     # OTA1, its inputs on the virtual-ground lines, its control lines down to the channel
     place ota1 xota $ota_x $ota_y
-    via 4 6 $x_inp [ygap 3]
-    vwire m4 $x_inp [ygap 3] [expr {$ota_y + 130.0}] 0.5
+    via 4 6 $x_inp [ygap 2]
+    vwire m4 $x_inp [ygap 2] [expr {$ota_y + 130.0}] 0.5
     via 4 6 $x_inn [ygap 4]
-    foreach {net track k} {vcmi vcmi 15 ph1 ph1 16 ph1b ph1b 17 ph2 ph2 18 ph2b ph2b 19 rst rst 20 rstb rstb 21} {
-        set x [expr {$ota_x - 2.0 - $k}]
-        set y [lindex [dict get $::ota_trunks [lindex {vcm ph1 ph1b ph2 ph2b rst rstb} [expr {$k - 15}]]] 1]
+    foreach {net track} {vcm vcmi ph1 ph1 ph1b ph1b ph2 ph2 ph2b ph2b rst rst rstb rstb} {
+        lassign [dict get $::ota_trunks $net] x y
+        set x [expr {$ota_x + $x}]
         vwire m4 $x [expr {$ota_y + $y}] [ty misc $track] 0.5
         via 3 4 $x [ty misc $track]
         reach misc $track $x
@@ -813,8 +838,8 @@ proc int1_cell {} {
 
     # supply rails of the switch row, to the OTA's supply trunks
     set x_end [expr {[xgap 8]}]
-    foreach {net dy k} {avss -4.4 0 avdd 12.8 1} {
-        set x [expr {$ota_x - 2.0 - $k}]
+    foreach {net dy} {avss -4.4 avdd 12.8} {
+        set x [expr {$ota_x + [lindex [dict get $::ota_trunks $net] 0]}]
         set y [expr {$yt + $dy}]
         hwire m3 $y $x [expr {$ax - 118.4}] 0.8
         via 3 4 $x $y
