@@ -1,6 +1,22 @@
-"""Render a GDS to a small PNG: klayout -zz -r layout/png.py -rd gds=IN -rd png=OUT"""
+"""Picture of a GDS: klayout -zz -r layout/png.py -rd gds=IN -rd png=OUT [-rd width=W -rd height=H]"""
 
 import pya
+
+# layer: fill colour, or None for an outline only
+STYLE = {
+    31: (0x8080c0, None),      # NWell
+    1: (0x40a040, 0x40a040),   # Activ
+    5: (0xc03030, 0xc03030),   # GatPoly
+    128: (0x806000, 0x806000), # PolyRes
+    8: (0x3050d0, 0x3050d0),   # Metal1
+    10: (0xc0a020, 0xc0a020),  # Metal2
+    30: (0x20a0a0, 0x20a0a0),  # Metal3
+    50: (0xa040c0, 0xa040c0),  # Metal4
+    67: (0xe08030, 0xe08030),  # Metal5
+    36: (0xf0a0a0, 0xf0a0a0),  # MIM
+    126: (0x707070, 0x707070), # TopMetal1
+    134: (0x303030, 0x303030), # TopMetal2
+}
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -8,18 +24,18 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-shown = {1: "#3c9a3c", 5: "#d03030", 8: "#3050d0", 10: "#c0a020", 30: "#20a0a0", 50: "#a040c0",
-         67: "#e07020", 126: "#606060", 134: "#a0a0a0", 31: "#c8c8f0", 36: "#f0c0c0"}
-iterator = view.begin_layers()
-while not iterator.at_end():
-    node = iterator.current()
-    props = node.dup()
-    number = node.source_layer
-    props.visible = number in shown
-    if props.visible:
-        props.fill_color = props.frame_color = int(shown[number][1:], 16)
-        props.dither_pattern = 1 if number not in (31, 36) else 0
-    view.set_layer_properties(iterator, props)
-    iterator.next()
+layers = view.begin_layers()
+while not layers.at_end():
+    props = layers.current().dup()
+    style = STYLE.get(props.source_layer) if props.source_datatype == 0 else None
+    props.visible = style is not None
+    if style:
+        frame, fill = style
+        props.frame_color = frame
+        props.fill_color = fill if fill is not None else 0xffffff
+        props.dither_pattern = 1 if fill is None else 5
+        props.transparent = fill is None
+    view.set_layer_properties(layers, props)
+    layers.next()
 view.zoom_fit()
-view.save_image(png, int(width) if "width" in globals() else 1000, int(height) if "height" in globals() else 800)
+view.save_image(png, int(globals().get("width", 1000)), int(globals().get("height", 600)))
