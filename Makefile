@@ -50,7 +50,7 @@ preroll: all
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-core: build/layout/int1.gds build/layout/int1.spice doc/int1_layout.png
+core: build/layout/int1.gds build/layout/int1.spice build/layout/fixture.spice build/xschem/ota1.spice build/xschem/tgate.spice doc/int1_layout.png
 
 build/layout/int1.gds: layout/int1.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -61,8 +61,13 @@ build/layout/int1.spice: netlist/int1.spice
 	@mkdir -p build/layout
 	grep -v cparasitic $< > $@
 
+# the DAC drivers and int2's switches that settle_core puts around the core, as parts of the bench
+build/layout/fixture.spice: build/xschem/dacdrv.spice build/xschem/tgate.spice
+	@mkdir -p build/layout
+	sed -e 's/^\*\*\.subckt \([a-z0-9]*\)/.subckt \1_fixture/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+
 doc/int1_layout.png: build/layout/int1.gds layout/png.py
-	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd width=900 -rd height=520
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd width=900 -rd height=460
 
 pytest:
 	$(PYTHON) -m pytest -q tests

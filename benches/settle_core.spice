@@ -1,5 +1,6 @@
 * Drawn first integrator alone: settling to 0.1 % for a 0.5 FS charge packet in phase 2
 .include $ROOT/netlist/int1.spice
+.include $ROOT/build/layout/fixture.spice
 
 * RST is released on the rise of CLK at 2T. The DAC units are left floating during reset, so
 * the first two clocks run with zero input while their bottom plates find the reference level.
@@ -51,14 +52,14 @@ rrstb rstbs rstb 50
 
 * DAC code 4 of 8 through the real drivers
 vhi hi 0 {vdd}
-xdrv1 hi 0 ph2d rst hi1 hib1 lo1 lob1 avdd 0 dacdrv
-xdrv2 hi 0 ph2d rst hi2 hib2 lo2 lob2 avdd 0 dacdrv
-xdrv3 hi 0 ph2d rst hi3 hib3 lo3 lob3 avdd 0 dacdrv
-xdrv4 hi 0 ph2d rst hi4 hib4 lo4 lob4 avdd 0 dacdrv
-xdrv5 0 hi ph2d rst hi5 hib5 lo5 lob5 avdd 0 dacdrv
-xdrv6 0 hi ph2d rst hi6 hib6 lo6 lob6 avdd 0 dacdrv
-xdrv7 0 hi ph2d rst hi7 hib7 lo7 lob7 avdd 0 dacdrv
-xdrv8 0 hi ph2d rst hi8 hib8 lo8 lob8 avdd 0 dacdrv
+xdrv1 hi 0 ph2d rst hi1 hib1 lo1 lob1 avdd 0 dacdrv_fixture
+xdrv2 hi 0 ph2d rst hi2 hib2 lo2 lob2 avdd 0 dacdrv_fixture
+xdrv3 hi 0 ph2d rst hi3 hib3 lo3 lob3 avdd 0 dacdrv_fixture
+xdrv4 hi 0 ph2d rst hi4 hib4 lo4 lob4 avdd 0 dacdrv_fixture
+xdrv5 0 hi ph2d rst hi5 hib5 lo5 lob5 avdd 0 dacdrv_fixture
+xdrv6 0 hi ph2d rst hi6 hib6 lo6 lob6 avdd 0 dacdrv_fixture
+xdrv7 0 hi ph2d rst hi7 hib7 lo7 lob7 avdd 0 dacdrv_fixture
+xdrv8 0 hi ph2d rst hi8 hib8 lo8 lob8 avdd 0 dacdrv_fixture
 
 xint1 vip vin vrefp vrefn vcmi y1p y1n y1p y1n
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
@@ -74,17 +75,17 @@ rvg2n vgs vg2n 1k
 rvmid vgs vmid 1k
 xcy2dp ydp y1p cap_cmim w=9.075u l=9.075u m=8
 xcy2dn ydn y1n cap_cmim w=9.075u l=9.075u m=8
-xydp ydp vg2p ph1d ph1db avdd 0 tgate
-xydn ydn vg2n ph1d ph1db avdd 0 tgate
-xyp y1p bysp ph1d ph1db avdd 0 tgate
-xyn y1n bysn ph1d ph1db avdd 0 tgate
-xysh bysp bysn ph2d ph2db avdd 0 tgate
+xydp ydp vg2p ph1d ph1db avdd 0 tgate_fixture
+xydn ydn vg2n ph1d ph1db avdd 0 tgate_fixture
+xyp y1p bysp ph1d ph1db avdd 0 tgate_fixture
+xyn y1n bysn ph1d ph1db avdd 0 tgate_fixture
+xysh bysp bysn ph2d ph2db avdd 0 tgate_fixture
 xcy2sp typ bysp cap_cmim w=9.075u l=9.075u m=4
 xcy2sn tyn bysn cap_cmim w=9.075u l=9.075u m=4
-xtmp typ vmid ph1 ph1b avdd 0 tgate
-xtmn tyn vmid ph1 ph1b avdd 0 tgate
-xtvp typ vg2n ph2 ph2b avdd 0 tgate
-xtvn tyn vg2p ph2 ph2b avdd 0 tgate
+xtmp typ vmid ph1 ph1b avdd 0 tgate_fixture
+xtmn tyn vmid ph1 ph1b avdd 0 tgate_fixture
+xtvp typ vg2n ph2 ph2b avdd 0 tgate_fixture
+xtvn tyn vg2p ph2 ph2b avdd 0 tgate_fixture
 
 .save v(y1p) v(y1n) v(ph2)
 .tran 0.1n {5*period} 0 0.5n

@@ -1,8 +1,7 @@
 # First integrator of the modulator, drawn with the kit's own generators and routed by hand
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-set out [expr {[info exists env(INT1_GDS)] ? $env(INT1_GDS) : "$root/build/layout/int1.gds"}]
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out $root/build/layout/int1.gds
 file mkdir [file dirname $out]
 
 drc off
@@ -67,9 +66,9 @@ proc gen {type params} {
     return $def
 }
 
-proc place {def name x y {orient 0}} {
+proc place {def name x y} {
     box values $x $y $x $y
-    getcell $def $orient child 0 0 parent $x $y
+    getcell $def child 0 0 parent $x $y
     identify $name
     select clear
 }
@@ -103,14 +102,6 @@ proc gate_out {strips w y xg m {side top}} {
     rect m1 [expr {$xg - 0.2}] [expr {$gy - 0.2}] [expr {$xg + 0.2}] [expr {$gy + 0.2}]
     via 1 $m $xg $gy
     return $gy
-}
-
-# Metal2 strips of a device run on to y, with a via up to metal m there
-proc strap {xs y1 y2 {m 3}} {
-    foreach x $xs {
-        vwire m2 $x $y1 $y2 0.2
-        if {$m > 2} { via 2 $m $x $y2 }
-    }
 }
 
 # Well taps: a row of contacts on diffusion, with its Metal1
