@@ -201,9 +201,11 @@ if set_delay lt 5n
   end
 end
 
-* DAC enable: low through RST (and CMP low, the comparators idle), and rising with PH2D after it
-meas tran enrst max v(dacen) from=$&rstrise to=$&rstfall > /dev/null
+* DAC enable: rising with PH2D through RST (CMP low, the comparators idle) and after it
 meas tran cmprst max v(cmp) from=$&rstrise to=$&rstfall > /dev/null
+meas tran ph2drst when v(ph2d)=$&vmid rise=1 td=$&rstrise > /dev/null
+meas tran enrst when v(dacen)=$&vmid rise=1 td=$&rstrise > /dev/null
+let en_rst_ns = 1e9 * (enrst - ph2drst)
 meas tran ph2drise when v(ph2d)=$&vmid rise=1 td=3.3u > /dev/null
 meas tran enrise when v(dacen)=$&vmid rise=1 td=3.3u > /dev/null
 let en_delay_ns = 1e9 * (enrise - ph2drise)
@@ -213,7 +215,7 @@ meas tran cmpfirst when v(cmp)=$&vmid rise=1 td=$&rstfall > /dev/null
 meas tran ph1first when v(ph1)=$&vmid fall=1 td=$&rstfall > /dev/null
 let cmp_lag_ns = 1e9 * (cmpfirst - ph1first)
 let en_ok = 0
-if enrst lt vlo
+if ph2drst lt rstfall
   if cmprst lt vlo
     if cmp_lag_ns gt -1
       if cmp_lag_ns lt 2
@@ -222,7 +224,7 @@ if enrst lt vlo
     end
   end
 end
-let en_ok = en_ok * (abs(en_delay_ns) lt 1)
+let en_ok = en_ok * (abs(en_delay_ns) lt 1) * (abs(en_rst_ns) lt 1)
 
 * each line and its complement: time in the third period where both sit on the same side of mid
 let pair_ns = 0
