@@ -11,7 +11,7 @@ CORES ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists typ corners mc preroll test pytest signoff clean core
+.PHONY: all netlists typ corners mc preroll test pytest signoff clean core picture
 
 all: netlists $(NOISE)
 
@@ -45,12 +45,15 @@ preroll: all
 	signoff sim $(CONFIG) preroll --corner ss_cold,ff_cold -j $(CORES) --out $(SIM).preroll
 	@cat $(SIM).preroll/spec/table.md
 
-# drawn first integrator: GDS, the schematic it is matched against (int1 without its wire
-# loads) and the picture in doc/
+# drawn first integrator: the GDS and the schematic it is matched against (int1 without its
+# wire loads)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-core: build/layout/int1.gds build/layout/int1.spice build/layout/fixture.spice build/xschem/ota1.spice build/xschem/tgate.spice doc/int1_layout.png
+core: build/layout/int1.gds build/layout/int1.spice build/xschem/ota1.spice build/xschem/tgate.spice
+
+# the layout picture of the datasheet
+picture: doc/int1_layout.png
 
 build/layout/int1.gds: layout/int1.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -60,11 +63,6 @@ build/layout/int1.gds: layout/int1.tcl layout/extblock.py
 build/layout/int1.spice: netlist/int1.spice
 	@mkdir -p build/layout
 	grep -v cparasitic $< > $@
-
-# the DAC drivers and int2's switches that settle_core puts around the core, as parts of the bench
-build/layout/fixture.spice: build/xschem/dacdrv.spice build/xschem/tgate.spice
-	@mkdir -p build/layout
-	sed -e 's/^\*\*\.subckt \([a-z0-9]*\)/.subckt \1_fixture/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
 
 doc/int1_layout.png: build/layout/int1.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd width=900 -rd height=460

@@ -1,9 +1,8 @@
 * Drawn first integrator alone: settling to 0.1 % for a 0.5 FS charge packet in phase 2
 .include $ROOT/netlist/int1.spice
-.include $ROOT/build/layout/fixture.spice
 
-* RST is released on the rise of CLK at 2T. The DAC units are left floating during reset, so
-* the first two clocks run with zero input while their bottom plates find the reference level.
+* RST is released on the rise of CLK at 2T. The DAC lines follow PH2D from the start, as the
+* clock generator's DACEN does, so the units' bottom plates hold the references' levels.
 * The 25 mV input steps in during phase 2 of clock 3, is sampled in phase 1 of clock 4 and is
 * integrated in phase 2 of clock 4. The DAC code is 4 of 8, so the DAC adds no charge.
 .param period=976.5625n
@@ -50,16 +49,44 @@ rph2db p2dbs ph2db 50
 rrst rsts rst 50
 rrstb rstbs rstb 50
 
-* DAC code 4 of 8 through the real drivers
-vhi hi 0 {vdd}
-xdrv1 hi 0 ph2d rst hi1 hib1 lo1 lob1 avdd 0 dacdrv_fixture
-xdrv2 hi 0 ph2d rst hi2 hib2 lo2 lob2 avdd 0 dacdrv_fixture
-xdrv3 hi 0 ph2d rst hi3 hib3 lo3 lob3 avdd 0 dacdrv_fixture
-xdrv4 hi 0 ph2d rst hi4 hib4 lo4 lob4 avdd 0 dacdrv_fixture
-xdrv5 0 hi ph2d rst hi5 hib5 lo5 lob5 avdd 0 dacdrv_fixture
-xdrv6 0 hi ph2d rst hi6 hib6 lo6 lob6 avdd 0 dacdrv_fixture
-xdrv7 0 hi ph2d rst hi7 hib7 lo7 lob7 avdd 0 dacdrv_fixture
-xdrv8 0 hi ph2d rst hi8 hib8 lo8 lob8 avdd 0 dacdrv_fixture
+* DAC code 4 of 8: the hi and lo lines as the drivers in the quantizer make them, each through
+* 50 ohm with 1 ns edges, 0.5 ns after PH2D (the drivers' delay at tt)
+vdon dons 0 pulse(0 {vdd} {half + 11.5n} 1n 1n {half - 17n} {period})
+vdoff doffs 0 pulse({vdd} 0 {half + 11.5n} 1n 1n {half - 17n} {period})
+vdlow dlows 0 0
+vdhigh dhighs 0 {vdd}
+rhi1 dons hi1 50
+rhib1 doffs hib1 50
+rlo1 dlows lo1 50
+rlob1 dhighs lob1 50
+rhi2 dons hi2 50
+rhib2 doffs hib2 50
+rlo2 dlows lo2 50
+rlob2 dhighs lob2 50
+rhi3 dons hi3 50
+rhib3 doffs hib3 50
+rlo3 dlows lo3 50
+rlob3 dhighs lob3 50
+rhi4 dons hi4 50
+rhib4 doffs hib4 50
+rlo4 dlows lo4 50
+rlob4 dhighs lob4 50
+rhi5 dlows hi5 50
+rhib5 dhighs hib5 50
+rlo5 dons lo5 50
+rlob5 doffs lob5 50
+rhi6 dlows hi6 50
+rhib6 dhighs hib6 50
+rlo6 dons lo6 50
+rlob6 doffs lob6 50
+rhi7 dlows hi7 50
+rhib7 dhighs hib7 50
+rlo7 dons lo7 50
+rlob7 doffs lob7 50
+rhi8 dlows hi8 50
+rhib8 dhighs hib8 50
+rlo8 dons lo8 50
+rlob8 doffs lob8 50
 
 xint1 vip vin vrefp vrefn vcmi y1p y1n y1p y1n
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
@@ -68,24 +95,35 @@ xint1 vip vin vrefp vrefn vcmi y1p y1n y1p y1n
 * The second integrator's input branches on y1, switched as in int2: Cy2d (eight 125 fF
 * units) reaches vg2 only while PH1D is high, and Cy2s (four units) samples y1 on its bottom
 * plate in PH1D and dumps into the other side's vg2 in PH2. The virtual grounds and vmid
-* stand at 1.2 V through 1 kohm.
+* stand at 1.2 V through 1 kohm. Each switch is int2's transmission gate written out as kit
+* devices (12u/0.45u nmos, 24u/0.45u pmos), because the switches belong to int2 and not to
+* the drawn core.
 vvg vgs 0 1.2
 rvg2p vgs vg2p 1k
 rvg2n vgs vg2n 1k
 rvmid vgs vmid 1k
 xcy2dp ydp y1p cap_cmim w=9.075u l=9.075u m=8
 xcy2dn ydn y1n cap_cmim w=9.075u l=9.075u m=8
-xydp ydp vg2p ph1d ph1db avdd 0 tgate_fixture
-xydn ydn vg2n ph1d ph1db avdd 0 tgate_fixture
-xyp y1p bysp ph1d ph1db avdd 0 tgate_fixture
-xyn y1n bysn ph1d ph1db avdd 0 tgate_fixture
-xysh bysp bysn ph2d ph2db avdd 0 tgate_fixture
 xcy2sp typ bysp cap_cmim w=9.075u l=9.075u m=4
 xcy2sn tyn bysn cap_cmim w=9.075u l=9.075u m=4
-xtmp typ vmid ph1 ph1b avdd 0 tgate_fixture
-xtmn tyn vmid ph1 ph1b avdd 0 tgate_fixture
-xtvp typ vg2n ph2 ph2b avdd 0 tgate_fixture
-xtvn tyn vg2p ph2 ph2b avdd 0 tgate_fixture
+xs1n ydp ph1d vg2p 0 sg13_hv_nmos w=12u l=0.45u ng=2
+xs1p vg2p ph1db ydp avdd sg13_hv_pmos w=24u l=0.45u ng=4
+xs2n ydn ph1d vg2n 0 sg13_hv_nmos w=12u l=0.45u ng=2
+xs2p vg2n ph1db ydn avdd sg13_hv_pmos w=24u l=0.45u ng=4
+xs3n y1p ph1d bysp 0 sg13_hv_nmos w=12u l=0.45u ng=2
+xs3p bysp ph1db y1p avdd sg13_hv_pmos w=24u l=0.45u ng=4
+xs4n y1n ph1d bysn 0 sg13_hv_nmos w=12u l=0.45u ng=2
+xs4p bysn ph1db y1n avdd sg13_hv_pmos w=24u l=0.45u ng=4
+xs5n bysp ph2d bysn 0 sg13_hv_nmos w=12u l=0.45u ng=2
+xs5p bysn ph2db bysp avdd sg13_hv_pmos w=24u l=0.45u ng=4
+xs6n typ ph1 vmid 0 sg13_hv_nmos w=12u l=0.45u ng=2
+xs6p vmid ph1b typ avdd sg13_hv_pmos w=24u l=0.45u ng=4
+xs7n tyn ph1 vmid 0 sg13_hv_nmos w=12u l=0.45u ng=2
+xs7p vmid ph1b tyn avdd sg13_hv_pmos w=24u l=0.45u ng=4
+xs8n typ ph2 vg2n 0 sg13_hv_nmos w=12u l=0.45u ng=2
+xs8p vg2n ph2b typ avdd sg13_hv_pmos w=24u l=0.45u ng=4
+xs9n tyn ph2 vg2p 0 sg13_hv_nmos w=12u l=0.45u ng=2
+xs9p vg2p ph2b tyn avdd sg13_hv_pmos w=24u l=0.45u ng=4
 
 .save v(y1p) v(y1n) v(ph2)
 .tran 0.1n {5*period} 0 0.5n

@@ -144,14 +144,13 @@ planted fault (open_vgp_via)   caught by lvs
 ============================== ==========================================================
 
 settle_core drives the drawn core alone as the settle bench drives int1: the
-same phases, sources, DAC drivers and 0.5 FS packet, with y1 measured from the
-50 % rise of PH2 to within 0.1 % of its step. The second integrator's input
-branches on y1 are drawn as int2 draws them, Cy2d with its PH1D switch to vg2
-and Cy2s with its sampling switches (see 60 in ``failures/``). The DAC drivers
-and these switches are the cells' own netlists, which ``make core`` renames
-into ``build/layout/fixture.spice`` so that they run as parts of the bench and
-int1 is the only cell the row judges (see 64). The row asks for 150 ns at
-every corner.
+same phases, sources and 0.5 FS packet, with y1 measured from the 50 % rise of
+PH2 to within 0.1 % of its step. The DAC lines come from bench sources through
+50 ohm with the drivers' timing, and the second integrator's input branches on
+y1 are cap_cmim units with int2's switches written out as kit devices, Cy2d
+with its PH1D switch to vg2 and Cy2s with its sampling switches (see 60 in
+``failures/``), so that int1 is the only cell the row judges (see 64). The row
+asks for 150 ns at every corner.
 
 ========= ============================= ============================
 Corner    settle_core, extracted (ns)   settle_core, schematic (ns)
