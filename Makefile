@@ -27,22 +27,22 @@ $(NOISE): scripts/logic_noise.py
 	$(PYTHON) scripts/logic_noise.py $@ --seed 1
 
 # whole modulator at tt: zero, +0.8 FS and -0.8 FS side by side, 256 clocks each after the RST preroll
-typ: all
+typ: all core
 	signoff sim $(CONFIG) modulator --corner tt --out $(SIM).typ
 	@cat $(SIM).typ/spec/modulator/tt/command.log
 
 # the modulator bench at the four corners, and cmshift at tt over the sign-off's five seeds
-corners: all
-	signoff sim $(CONFIG) modulator -j $(CORES) --out $(SIM).corners
+corners: all core
+	signoff sim $(CONFIG) modulator -D modulator_corners=all -j $$(( ($(CORES) + 2) / 3 )) --out $(SIM).corners
 	@cat $(SIM).corners/spec/table.md
 
-mc: all
-	signoff sim $(CONFIG) cmshift --corner tt -j $(CORES) --out $(SIM).mc
+mc: all core
+	signoff sim $(CONFIG) cmshift -D cmshift_corners=tt --corner tt -j $$(( ($(CORES) + 1) / 2 )) --out $(SIM).mc
 	@cat $(SIM).mc/spec/table.md
 
 # a run straight from the operating point against one after the RST preroll, at ss_cold and ff_cold
-preroll: all
-	signoff sim $(CONFIG) preroll --corner ss_cold,ff_cold -j $(CORES) --out $(SIM).preroll
+preroll: all core
+	signoff sim $(CONFIG) preroll --corner ss_cold,ff_cold -j 2 --out $(SIM).preroll
 	@cat $(SIM).preroll/spec/table.md
 
 # drawn first integrator: the GDS and the schematic it is matched against (int1 without its
@@ -70,8 +70,9 @@ doc/int1_layout.png: build/layout/int1.gds layout/png.py
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all core
 	signoff run $(CONFIG)
+	signoff run signoff/int1.toml
 
 test: pytest signoff
 

@@ -16,9 +16,7 @@ xa p1y1p p1y1n p1y2p p1y2n vrefp vrefn vcmi vinp vinn p1mid
 izp1 0 p1y1p dc 0 ac 0
 izn1 0 p1y1n dc 0 ac 0
 
-* CMFB injection across the OTA1 resistor of the phase 2 copy, and a replica to read its value
-icv xb.xint1.xota.cmfb xb.xint1.xota.cmg dc 0 ac 0
-ici 0 xb.xint1.xota.cmg dc 0 ac 0
+* a replica of the CMFB resistor to read its value; the injection sits in the fixture
 xrrep rrep 0 0 rppd w=1u l=3.6u
 irep 0 rrep dc 0 ac 1
 
@@ -53,10 +51,10 @@ alter izp1 acmag=0
 alter izn1 acmag=0
 
 * CMFB, voltage injection then current injection
-alter icv acmag=1
+alter i.xb.icv1 acmag=1
 ac dec 40 1k 2g
-alter icv acmag=0
-alter ici acmag=1
+alter i.xb.icv1 acmag=0
+alter i.xb.ici1 acmag=1
 ac dec 40 1k 2g
 
 * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) for each loop
@@ -69,8 +67,8 @@ let ir1 = -(ac2.i(v.xa.vl1p) - ac2.i(v.xa.vl1n))
 let ti1 = -ir1/(ir1 + 1)
 let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
 let rcm = real(ac3.v(rrep))
-let tvc = -(ac3.v(xb.xint1.xota.cmg) - rcm)/ac3.v(xb.xint1.xota.cmg)
-let irc = (ac4.v(xb.xint1.xota.cmfb) - ac4.v(xb.xint1.xota.cmg))/rcm
+let tvc = -(ac3.v(xb.cmg1) - rcm)/ac3.v(xb.cmg1)
+let irc = (ac4.v(xb.cmfb1) - ac4.v(xb.cmg1))/rcm
 let tic = -irc/(irc + 1)
 let tc = (tvc*tic - 1)/(tvc + tic + 2)
 

@@ -17,11 +17,7 @@ vdd1 avdd p1dd2 0
 izp1 0 p1y2p dc 0 ac 0
 izn1 0 p1y2n dc 0 ac 0
 
-* CMFB injection across each OTA2 resistor, and a replica to read its value
-icv2 xb.xint2.xota.cmfb xb.xint2.xota.cmg dc 0 ac 0
-ici2 0 xb.xint2.xota.cmg dc 0 ac 0
-icv1 xa.xint2.xota.cmfb xa.xint2.xota.cmg dc 0 ac 0
-ici1 0 xa.xint2.xota.cmg dc 0 ac 0
+* a replica of the CMFB resistor to read its value; the injections sit in the fixture
 xrrep rrep 0 0 rppd w=1u l=3.6u
 irep 0 rrep dc 0 ac 1
 
@@ -38,23 +34,23 @@ alter v.xb.vl2p acmag=0.5
 alter v.xb.vl2n acmag=-0.5
 alter v.xa.vl2p acmag=0.5
 alter v.xa.vl2n acmag=-0.5
-alter icv2 acmag=1
-alter icv1 acmag=1
+alter i.xb.icv2 acmag=1
+alter i.xa.icv2 acmag=1
 ac dec 40 1k 2g
 alter v.xb.vl2p acmag=0
 alter v.xb.vl2n acmag=0
 alter v.xa.vl2p acmag=0
 alter v.xa.vl2n acmag=0
-alter icv2 acmag=0
-alter icv1 acmag=0
+alter i.xb.icv2 acmag=0
+alter i.xa.icv2 acmag=0
 
 * current injection; the circuit is symmetric, so the differential and CMFB loops do not mix
 alter izp2 acmag=0.5
 alter izn2 acmag=-0.5
 alter izp1 acmag=0.5
 alter izn1 acmag=-0.5
-alter ici2 acmag=1
-alter ici1 acmag=1
+alter i.xb.ici2 acmag=1
+alter i.xa.ici2 acmag=1
 ac dec 40 1k 2g
 
 * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) for each loop
@@ -67,12 +63,12 @@ let tv1 = -(ac1.v(xa.o2p) - ac1.v(xa.o2n))/(ac1.v(p1y2p) - ac1.v(p1y2n))
 let ir1 = -(ac2.i(v.xa.vl2p) - ac2.i(v.xa.vl2n))
 let ti1 = -ir1/(ir1 + 1)
 let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
-let tvc2 = -(ac1.v(xb.xint2.xota.cmg) - rcm)/ac1.v(xb.xint2.xota.cmg)
-let irc2 = (ac2.v(xb.xint2.xota.cmfb) - ac2.v(xb.xint2.xota.cmg))/rcm
+let tvc2 = -(ac1.v(xb.cmg2) - rcm)/ac1.v(xb.cmg2)
+let irc2 = (ac2.v(xb.cmfb2) - ac2.v(xb.cmg2))/rcm
 let tic2 = -irc2/(irc2 + 1)
 let tc2 = (tvc2*tic2 - 1)/(tvc2 + tic2 + 2)
-let tvc1 = -(ac1.v(xa.xint2.xota.cmg) - rcm)/ac1.v(xa.xint2.xota.cmg)
-let irc1 = (ac2.v(xa.xint2.xota.cmfb) - ac2.v(xa.xint2.xota.cmg))/rcm
+let tvc1 = -(ac1.v(xa.cmg2) - rcm)/ac1.v(xa.cmg2)
+let irc1 = (ac2.v(xa.cmfb2) - ac2.v(xa.cmg2))/rcm
 let tic1 = -irc1/(irc1 + 1)
 let tc1 = (tvc1*tic1 - 1)/(tvc1 + tic1 + 2)
 

@@ -49,6 +49,17 @@ bcm1 cms1 avss v = v(xint1.xota.vbc) + 10*((v(o1p) + v(o1n))/2 - v(vcmi))
 lcm1 cms1 xint1.xota.cmfb 1e12
 bcm2 cms2 avss v = v(xint2.xota.vbc) + 10*((v(o2p) + v(o2n))/2 - v(vmid))
 lcm2 cms2 xint2.xota.cmfb 1e12
+
+* CMFB loop openings across each OTA's resistor, off but where a bench sets an AC value, and
+* zero-volt taps that bring both ends of each opening up to this level for the probes
+icv1 xint1.xota.cmfb xint1.xota.cmg dc 0 ac 0
+ici1 0 xint1.xota.cmg dc 0 ac 0
+icv2 xint2.xota.cmfb xint2.xota.cmg dc 0 ac 0
+ici2 0 xint2.xota.cmg dc 0 ac 0
+vcf1 cmfb1 xint1.xota.cmfb 0
+vcg1 cmg1 xint1.xota.cmg 0
+vcf2 cmfb2 xint2.xota.cmfb 0
+vcg2 cmg2 xint2.xota.cmg 0
 .ends pair
 
 * supplies, bias currents, references and VCMI as in the modulator

@@ -1,65 +1,72 @@
-* OTA1 differential PSRR at 1 kHz, open loop with DC-only feedback, fed by the bias cell
+* OTA1 differential PSRR at 1 kHz inside the whole first integrator, fed by the bias cell
+.include $ROOT/netlist/int1.spice
 
-* AVDD carries the AC of the second run into the bias cell and OTA1 alike
+* AVDD carries the AC of the second run into the bias cell, int1 and the high switch levels
 vdd avdd0 0 dc {vdd} ac 0
 rdd avdd0 avdd 1
 
-* bias, with VCMI decoupled as in the modulator
+* bias, with VCMI decoupled as in the modulator, and OTA2 in reset as the load of ib2
 xbias vcmi ib1 ib2 avdd 0 bias
 xdcm vcmi 0 cap_cmim w=81.6u l=81.6u
-xwvcm vcmi 0 cparasitic c=100f
+xota2 vcmi vcmi o2p o2n vcmi ib2 0 avdd 0 avdd 0 avdd avdd 0 ota2
 .nodeset v(xbias.nb)=1.0 v(xbias.pb)={vdd-1.3}
 
-* static phase 2, reset released
-vhi hi 0 {vdd}
+* references through 100 ohm, sense lines on the rail through Rin
+vrefp refps 0 1.225
+vrefn refns 0 1.175
+rrefp refps vrefp 100
+rrefn refns vrefn 100
+vsen sens 0 {vcore}
+xrip sens vip 0 rppd w=1u l=19u b=0
+xrin sens vin 0 rppd w=1u l=19u b=0
 
-* OTA1 input: DC from the outputs through huge inductors, AC from a floating source
-lfp outn ip 1e12
-lfn outp in 1e12
-cip ip 0 1
-cin in 0 1
-vinp inp ip dc 0 ac 0
-vinn inn in dc 0 ac 0
+* static phase 2, reset released, DAC code 4 of 8; the high levels are AVDD itself
+xint1 vip vin vrefp vrefn vcmi y1p y1n o1p o1n
++ avdd 0 0 avdd avdd 0 0 avdd avdd 0 0 avdd avdd 0 0 avdd
++ 0 avdd avdd 0 0 avdd avdd 0 0 avdd avdd 0 0 avdd avdd 0
++ 0 avdd avdd 0 0 avdd avdd 0 0 avdd ib1 avdd 0 int1
 
-xdut inp inn outp outn vcmi ib1 0 hi hi 0 0 hi avdd 0 ota1
-
-* load near the phase 2 one, 5 pF a side
-xclp outp 0 cap_cmim w=57.7u l=57.7u
-xcln outn 0 cap_cmim w=57.7u l=57.7u
-
-* OTA2's ibias input on ib2: its diode and the mirror gates it drives
-xd2 ib2 ib2 avdd avdd sg13_hv_pmos w=8u l=4u ng=1
-xb2 0 ib2 avdd avdd sg13_hv_pmos w=0.75u l=4u ng=1
-xt2 0 ib2 avdd avdd sg13_hv_pmos w=16u l=4u ng=2
+* The loop opens between the OTA outputs and y1 for the gain run, through zero-volt sources
+* that the first run drives. Both integrator plates reach DC only through huge inductors from
+* y1 to the virtual grounds, and the sampling plates through 1 Gohm to VCMI.
+vinjp y1p o1p dc 0 ac 0
+vinjn y1n o1n dc 0 ac 0
+lfp y1p xint1.vgp 1e12
+lfn y1n xint1.vgn 1e12
+rbsp xint1.bsp vcmi 1g
+rbsn xint1.bsn vcmi 1g
 
 * The SC CMFB holds its state in charge and has no DC solution of its own; this DC-only
 * loop puts the cmfb node where the output common mode equals vcm.
-bcm cms 0 v = v(xdut.vbc) + 10*((v(outp) + v(outn))/2 - v(vcmi))
-lcm cms xdut.cmfb 1e12
+bcm cms 0 v = v(xint1.xota.vbc) + 10*((v(o1p) + v(o1n))/2 - v(vcmi))
+lcm cms xint1.xota.cmfb 1e12
 
 * start at the operating levels; some mismatch draws do not converge from zero
-.nodeset v(outp)={4*vdd/11} v(outn)={4*vdd/11} v(ip)={4*vdd/11} v(in)={4*vdd/11}
-.nodeset v(vcmi)={4*vdd/11} v(ib1)={vdd-1.3} v(ib2)={vdd-1.3} v(xdut.tail)={4*vdd/11+0.6}
-.nodeset v(xdut.cmfb)={vdd-1} v(xdut.cmg)={vdd-1} v(cms)={vdd-1}
+.nodeset v(o1p)={4*vdd/11} v(o1n)={4*vdd/11} v(y1p)={4*vdd/11} v(y1n)={4*vdd/11}
+.nodeset v(vcmi)={4*vdd/11} v(ib1)={vdd-1.3} v(ib2)={vdd-1.3}
 
 .control
 set num_threads=1
 op
-let off = 1000*(v(outp) - v(outn))
+let off = 1000*(v(o1p) - v(o1n))
 set offset_mv = "$&off"
 
-alter vinp acmag=0.5
-alter vinn acmag=-0.5
+* gain: the outputs against the inputs, driven round the loop from the opening
+alter vinjp acmag=0.5
+alter vinjn acmag=-0.5
 ac lin 1 1k 1k
-alter vinp acmag=0
-alter vinn acmag=0
+alter vinjp acmag=0
+alter vinjn acmag=0
+
+* supply: AVDD alone, loop closed
 alter vdd acmag=1
 ac lin 1 1k 1k
 
-let adm = mag(ac1.v(outp) - ac1.v(outn))
-let aps = mag(ac2.v(outp) - ac2.v(outn))
-let psrr_db = db(adm/aps)
-let gain_db = db(adm)
+* OTA1's outn is y1p, so its differential output is o1n - o1p against vgp - vgn
+let a = (ac1.v(o1n) - ac1.v(o1p))/(ac1.v(xint1.vgp) - ac1.v(xint1.vgn))
+let as = (ac2.v(o1n) - ac2.v(o1p)) - a*(ac2.v(xint1.vgp) - ac2.v(xint1.vgn))
+let psrr_db = db(mag(a)/mag(as))
+let gain_db = db(mag(a))
 let offset_mv = $offset_mv
 print psrr_db gain_db offset_mv
 .endc

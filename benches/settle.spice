@@ -3,8 +3,7 @@
 .include $ROOT/netlist/int2.spice
 .include $ROOT/netlist/quantizer.spice
 
-* RST is released on the rise of CLK at 2T. The DAC units are left floating during reset, so
-* the first two clocks run with zero input while their bottom plates find the reference level.
+* RST is released on the rise of CLK at 2T, and the first two clocks run with zero input.
 * The 25 mV input steps in during phase 2 of clock 3, is sampled in phase 1 of clock 4 and is
 * integrated in phase 2 of clock 4. The DAC code is 4 of 8, so the DAC adds no charge.
 .param period=976.5625n
@@ -55,8 +54,8 @@ rrst rsts rst 50
 rrstb rstbs rstb 50
 
 * DAC code 4 of 8 through the real drivers, enabled as the clock generator's DACEN does it:
-* with PH2D once RST is low, so the first two clocks leave the DAC units floating
-vdacen dacens 0 pulse(0 {vdd} {2*period + half + 11n} 1n 1n {half - 17n} {period})
+* with PH2D from the start, so the units' bottom plates hold the references' levels
+vdacen dacens 0 pulse(0 {vdd} {half + 11n} 1n 1n {half - 17n} {period})
 rdacen dacens dacen 50
 vhi hi 0 {vdd}
 xdrv1 hi 0 dacen hi1 hib1 lo1 lob1 avdd 0 dacdrv

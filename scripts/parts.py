@@ -98,16 +98,38 @@ def run(bench, folder, header, netlist, vcore):
     return failures
 
 
+def held(corners, corner):
+    """Whether a run that holds the corners in the text corners (a comma list, "all" or "none") simulates this corner."""
+    names = {name.strip() for name in corners.split(",") if name.strip()}
+    if not names or ("all" in names and len(names) > 1) or ("none" in names and len(names) > 1):
+        raise ValueError(f"corners {corners!r}: a comma list of corner names, all or none")
+    return "all" in names or corner in names
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=sorted(codes.PARTS))
+    parser.add_argument("--corners", default="all",
+                        help="corners at which this run simulates the parts (comma list, all or none); at any other "
+                             "corner the bench fails and says so")
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         vcore = float(os.environ["SIGNOFF_VCORE"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
         print(f"error: the sign-off environment lacks {error}", file=sys.stderr)
+        return 1
+    try:
+        if not held(args.corners, corner):
+            seed = os.environ.get("SIGNOFF_SEED", "")
+            print(f"error: {args.bench} at {corner}{' seed ' + seed if seed else ''} is left out of this run "
+                  f"(its corners: {args.corners}), so its figures are unmeasured here; make corners and make mc "
+                  f"run the rest", file=sys.stderr)
+            return 3
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
     for path in (header, netlist, DECK):
         if not path.is_file():

@@ -32,6 +32,7 @@ def environment(monkeypatch, tmp_path, body):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
     monkeypatch.setenv("SIGNOFF_VCORE", "1.08")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
 
 
 def test_deck_of_each_part():
@@ -89,3 +90,20 @@ def test_clean_parts_without_codes_fail(tmp_path, monkeypatch, capsys):
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert parts.main(["modulator"]) == 1
+
+
+def test_corner_selection():
+    assert parts.held("tt", "tt") and not parts.held("tt", "ss_hot")
+    assert parts.held("tt,ss_hot", "ss_hot") and not parts.held("tt,ss_hot", "ff_cold")
+    assert parts.held("all", "ff_cold") and not parts.held("none", "tt")
+    for garbled in ("", " , ", "all,tt", "none,tt"):
+        with pytest.raises(ValueError):
+            parts.held(garbled, "tt")
+
+
+def test_a_corner_left_out_fails_and_runs_nothing(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path, "Circuit: part\nEXIT1")
+    assert parts.main(["modulator", "--corners", "tt"]) == 3
+    assert "left out of this run" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+    assert parts.main(["modulator", "--corners", "all,tt"]) == 1
