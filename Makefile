@@ -45,12 +45,11 @@ preroll: all core
 	signoff sim $(CONFIG) preroll --corner ss_cold,ff_cold -j 2 --out $(SIM).preroll
 	@cat $(SIM).preroll/spec/table.md
 
-# drawn first integrator: the GDS and the schematic it is matched against (int1 without its
-# wire loads)
+# drawn first integrator: the GDS and the cell netlists it is matched against
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-core: build/layout/int1.gds build/layout/int1.spice build/xschem/ota1.spice build/xschem/tgate.spice
+core: build/layout/int1.gds build/xschem/ota1.spice build/xschem/tgate.spice
 
 # the layout picture of the datasheet
 picture: doc/int1_layout.png
@@ -59,10 +58,6 @@ build/layout/int1.gds: layout/int1.tcl layout/extblock.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/int1.tcl > magic.log 2>&1 < /dev/null
 	$(PYTHON_EXE) layout/extblock.py $@
-
-build/layout/int1.spice: netlist/int1.spice
-	@mkdir -p build/layout
-	grep -v cparasitic $< > $@
 
 doc/int1_layout.png: build/layout/int1.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd width=900 -rd height=460

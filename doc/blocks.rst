@@ -7,7 +7,8 @@ name, and the symbol's pin order is the port order of the netlisted
 ``modulator``) are hand-written SPICE in ``netlist/``. All analog devices are
 ``sg13_hv_nmos`` and ``sg13_hv_pmos``, resistors are ``rppd`` and capacitors
 ``cap_cmim``. Wire loads are ``cap_cpara`` on the nets that will be long in
-layout.
+layout, each in one place only (the cell that owns the net). The drawn
+``int1`` carries none: its benches simulate its extracted layout.
 
 Signals named ``ph1``, ``ph2`` and so on are at the AVDD level. A name ending
 in ``b`` is the complement. Every cell has the supply ports ``avdd`` and
@@ -22,7 +23,11 @@ the fall of one delayed phase and the rise of the other. ``ph1d`` and ``ph2d``
 fall 2 to 5 ns after ``ph1`` and ``ph2``. ``cmp`` rises with the fall of
 ``ph1`` (the comparators evaluate while it is high) and falls with the rise of
 ``ph1``. ``rst`` is the AVDD-level reset, asserted at once by ``rstin`` and
-released on the first rise of ``clk`` after ``rstin`` falls.
+released on the first rise of ``clk`` after ``rstin`` falls. ``dacen``
+follows ``ph2d``, through ``rst`` as well: ``cmp`` holds every comparator in
+precharge through ``rst``, so the DAC units are driven to the references in
+each phase 2 of the reset while Ci1 is shorted, and sit at the references'
+common mode when it is released.
 
 Leaf cells
 ----------
@@ -34,15 +39,18 @@ tgate        a b en enb avdd avss                                      transmiss
 ota1         inp inn outp outn vcm ibias ph1 ph1b ph2 ph2b rst rstb    folded cascode with SC CMFB, outp - outn
              avdd avss                                                 rises with inp - inn; output CM held at vcm
 ota2         (as ota1)                                                 the same topology, scaled down
-dacdrv       q qb ph2d rst hi hib lo lob avdd avss                     hi = q and ph2d, lo = qb and ph2d,
-                                                                       both off while rst
-strongarm    inp inn refp refn clk q qb avdd avss                      q high when inp - inn > refp - refn,
-                                                                       evaluated while clk is high, held by a NOR
-                                                                       latch behind two inverters
+dacdrv       q qb en hi hib lo lob avdd avss                           hi = q and en, lo = qb and en; en is the
+                                                                       clock generator's dacen
+strongarm    inp inn refp refn clk vb q qb avdd avss                   q high when inp - inn > refp - refn:
+                                                                       a preamplifier (tails biased from vb)
+                                                                       isolates the reference pair from the
+                                                                       latch, which evaluates while clk is high
+                                                                       and is held by keepers and a NAND latch
 ladder       t7p t5p t3p t1p mid t1n t3n t5n t7n avdd avss             rppd string, tap tkp = mid + k x 12.5 mV and
                                                                        tkn = mid - k x 12.5 mV at 3.3 V, mid = avdd/2
 clkgen       clk rstin ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp     level shifter, non-overlapping phases,
-             rst rstb dvdd avdd avss                                   delayed phases, reset retiming
+             rst rstb dacen dvdd avdd avss                             delayed phases, reset retiming, and dacen,
+                                                                       the DAC drivers' enable
 outbuf       a y dvdd avdd avss                                        AVDD-level a to DVDD-level y, same sense
 bias         vcmi ib1 ib2 avdd avss                                    constant-gm bias with start-up; ib1 and ib2
                                                                        each sink 10 uA; vcmi about 1.2 V
@@ -58,12 +66,13 @@ SPICE levels
 ========== ==================================================================== ===========================================
 Level      Ports, in order                                                      Contents
 ========== ==================================================================== ===========================================
-int1       vinp vinn vrefp vrefn vcmi y1p y1n o1p o1n hi1 hib1 lo1 lob1 ..       OTA1, Cs, eight DAC units and their
-           hi8 hib8 lo8 lob8 ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb   switches, Ci1
-           ibias avdd avss
+int1       vinp vinn vrefp vrefn vcmi y1p y1n o1p o1n hi1 hib1 lo1 lob1 ..       OTA1 with its CMFB, Cs, eight DAC units
+           hi8 hib8 lo8 lob8 ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb   and their switches, Ci1; drawn (layout
+           ibias avdd avss                                                      section), and driven by the quantizer's
+                                                                                DAC drivers through the hi and lo lines
 int2       vinp vinn y1p y1n y2p y2n o2p o2n vmid ph1 ph1b ph2 ph2b ph1d ph1db  OTA2, Cx2, Cy2d, Cy2s, Ci2, switches
            ph2d ph2db rst rstb ibias avdd avss
-quantizer  y2p y2n cmp ph2d rst q1..q8 hi1 hib1 lo1 lob1 .. hi8 hib8 lo8 lob8   ladder, eight comparators, and the DAC
+quantizer  y2p y2n cmp dacen q1..q8 hi1 hib1 lo1 lob1 .. hi8 hib8 lo8 lob8     ladder, eight comparators, and the DAC
            vmid avdd avss                                                       driver beside each latch
 modulator  vinp vinn vrefp vrefn clk rst d1..d8 avdd avss dvdd                  the whole modulator
 ========== ==================================================================== ===========================================
@@ -77,7 +86,7 @@ open the loop between them.
 highest, so the thermometer count is the number of ``q`` that are high. The
 sign of each signal is in the polarity table.
 
-The DAC driver relies on timing for break-before-make. The comparators decide
+The DAC driver relies on timing for break-before-make (through ``dacen``). The comparators decide
 within about a nanosecond of the fall of ``ph1`` and ``ph2d`` rises at least
 7 ns later, so ``q`` and ``qb`` are settled and complementary before either
 side of a unit can connect, and ``ph2d`` falls first at the end of phase 2.

@@ -5,9 +5,9 @@ The first integrator (``netlist/int1.spice`` with ``cells/ota1.sch`` and
 ``cells/tgate.sch``) is drawn by one Magic script, ``layout/int1.tcl``. Every
 device comes from the kit's Magic generators (``magic::gencell sg13g2::...``),
 and the script itself says where each wire and via goes. ``make core`` runs it
-and writes ``build/layout/int1.gds``, the netlist that LVS matches it against
-(``build/layout/int1.spice``, which is ``int1.spice`` without its estimated
-wire loads) and the picture below.
+and writes ``build/layout/int1.gds``; LVS matches it against ``int1.spice``
+with its two cells, which carry no estimated wire loads now that the cell is
+drawn. ``make picture`` writes the picture below.
 
 .. image:: int1_layout.png
 

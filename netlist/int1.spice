@@ -147,13 +147,4 @@ xcin8 vgn y1n cap_cmim w={side} l={side}
 xrsp vgp y1p rst rstb avdd avss tgate
 xrsn vgn y1n rst rstb avdd avss tgate
 
-* wire loads of the array's buses
-xwtp tp avss cparasitic c=120f
-xwtn tn avss cparasitic c=120f
-xwbp bsp avss cparasitic c=60f
-xwbn bsn avss cparasitic c=60f
-xwvp vgp avss cparasitic c=40f
-xwvn vgn avss cparasitic c=40f
-xwrp vrefp avss cparasitic c=200f
-xwrn vrefn avss cparasitic c=200f
 .ends int1
