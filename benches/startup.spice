@@ -20,6 +20,10 @@ xcm vcmi 0 cap_cmim w=81.65u l=81.65u
 * running state, for the reference and the start of the brown-out runs
 .nodeset v(xdut.nb)=1.0 v(xdut.pb)={vdd-1.3}
 
+* reltol 1e-4 here: at the sign-off's 1e-3 the step collapses on the 1 ms ramp with AVDD near
+* 0.9 V while the bias core comes up (failures, note 66); a dot option, which reset keeps
+.option reltol=1e-4
+
 .control
 option noinit
 alterparam bo=1

@@ -118,6 +118,13 @@ C {lab_pin.sym} 150 1130 0 0 {name=l80 lab=avss}
 C {sg13g2_pr/cap_cpara.sym} 300 1100 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 300 1070 0 0 {name=l81 lab=vcmi}
 C {lab_pin.sym} 300 1130 0 0 {name=l82 lab=avss}
+T {CNB, CPB: 1 pF (25.8 um square) on each core gate line, to its source rail: filter the bias lines, and slow the core's regeneration at about 0.9 V of a slow AVDD ramp, which the simulator could not follow without them} 500 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1100 0 0 {name=CNB model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 1070 0 0 {name=l90 lab=nb}
+C {lab_pin.sym} 500 1130 0 0 {name=l91 lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 650 1100 0 0 {name=CPB model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 650 1070 0 0 {name=l92 lab=pb}
+C {lab_pin.sym} 650 1130 0 0 {name=l93 lab=avdd}
 C {opin.sym} -400 -300 0 0 {name=p1 lab=vcmi}
 C {opin.sym} -400 -280 0 0 {name=p2 lab=ib1}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=ib2}
