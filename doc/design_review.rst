@@ -77,9 +77,9 @@ Findings on the plan
      - serious
      - The [[fault]] tests/faults/open_startup.patch opens the start-up
        device and must fail the startup row.
-     - Met. With the fault the startup row reads 56.2 us at tt, 38.8 us at
-       ff_cold and the run length at ss_cold (startup). At ss_hot the core
-       starts by itself in 19.6 us, inside the row.
+     - Met. The startup row reads 0 to 1.2 us over the four corners, and
+       with the fault 1060 us, the run length, at every corner (startup,
+       ``signoff sim`` at each corner, schematic; note 66).
    * - 6
      - Without a defined reset the CMFB needs about 30 clocks from a rail,
        and u1 near 5 for 20 clocks moves the sinc2 mean by 0.6 % FS.
