@@ -88,7 +88,9 @@ Findings on the plan
      - serious
      - At ss_cold and ff_cold, a run started from the operating point
        against one with the RST preroll, within 0.02 % FS.
-     - @@PREROLL_STATE@@
+     - Open. RST does all of the above in the schematics, but the four
+       parts of ``make preroll`` have not run on the drawn core, so there
+       is no figure yet (``signoff/pending``).
    * - 7
      - Taking the offset as the mean of the +-0.8 FS runs cancels a bow: with
        a x^2 and a = 0.01 the figure reads 0.00 % where a zero run shows
@@ -201,7 +203,10 @@ that cover them:
        cell, with the AC on AVDD of both (note 16).
      - serious
      - The psrr row at the worst of its 30 seeds.
-     - Met: @@PSRR_STATE@@
+     - Met at tt: 115.6 dB at the worst of 30 seeds (sample 10), with
+       86.0 dB of DC gain and 0.17 mV offset sigma (psrr1, ``signoff sim``
+       at tt, extracted first integrator, bias cell with its gate-line
+       capacitors). The other corners run in the sign-off.
    * - R6
      - Phase wire loads counted twice; OTA1's sinks below its tail;
        phase-1 beta about 0.6; the decks behind the README's whole-modulator
@@ -238,3 +243,46 @@ Cases from the second review
        at every corner. A 0.3 V dip was added beside the 1.0 V one, because
        the core keeps 1.1 to 2.1 uA at 1.0 V and that dip never turns it off.
 
+
+CPU record
+----------
+
+Each row is one whole-modulator run at tt, timed with ngspice's own count
+(``rusage all``): accepted and rejected time points a clock, Newton
+iterations a point, CPU time an iteration and CPU-seconds a clock of the
+transient. The first rows are the first cut's; the review asked for at most 4
+CPU-seconds a clock (aim 2) against the plan's 1.4.
+
+================================================ ========= ========= ========= ======== ===========
+Run at tt                                        Accepted  Rejected  Iter./pt  ms/iter. CPU-s/clock
+================================================ ========= ========= ========= ======== ===========
+plan budget                                      180       --        --        --       1.4
+first cut, reltol 1e-4, trtol 3 (26 clocks)      1,434     536       3.38      3.84     25.5
+attempt 1: clock generator reworked, reltol 1e-3 540       155       3.52      3.37     8.2
+attempt 2: DAC driver gating, comparator enable  539       158       3.51      --       10.0
+attempt 3: nine-stage delay lines                552       161       3.47      4.30     10.6
+ideal phase sources, no clock generator          486       56        3.09      3.24     5.4
+cshunt 1e-16 (note 53)                           560       163       --        --       --
+drawn core, Magic's netlist, ten runs on 8 cores 543       152       3.35      12.9     30
+drawn core, fingers merged, three runs on 8      551       160       3.40      3.17     7.7
+================================================ ========= ========= ========= ======== ===========
+
+Attempts 1 to 3 are failure note 51 (schematic first integrator, 42-clock
+runs less a 16-clock run); the iteration time there ranged from 3.4 to 7.4 ms
+with other simulations on the machine, so the CPU-seconds a clock are from
+3.4 ms at best. The last two rows are 24-clock runs of the zero part (16
+clocks of preroll and 8 after the release) on the drawn first integrator
+(note 67); the operating point adds about 3 CPU-minutes to a part, so a part
+of 272.25 clocks costs about 38 CPU-minutes. The target of 4 CPU-seconds a
+clock is missed after three recorded attempts; with ideal phases the rest of
+the circuit alone took 5.4, so no clock generator gets there, and
+``signoff/pending`` carries it.
+
+reltol 1e-3 stays: on a 256-clock part at +0.8 FS the sinc2-weighted means
+were +0.800130 at reltol 1e-3 and +0.800115 at reltol 1e-4, 0.0015 % FS apart
+against the 0.01 % FS allowed (note 51).
+
+The sign-off run holds the modulator bench's three tt parts side by side,
+each a single-thread ngspice run; its other corners (``make corners``) and
+cmshift's five seeds (``make mc``) are left out for their cost. CI's wall time
+is recorded in the README.

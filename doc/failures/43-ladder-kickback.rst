@@ -9,3 +9,6 @@ The reference pair then has less overdrive than the signal pair, and its share o
 A 1 pF capacitor from each tap to AVSS was tried and made it worse (6 of 14 wrong at tt), because the taps then sat 14 mV above the ladder's own centre on average.
 The first cut keeps the bare ladder, and the threshold error stays open until the quantizer is reworked (a lower-impedance ladder, or a preamplifier ahead of the latch).
 The decision time is therefore measured a whole LSB from the threshold, where it is 0.66 to 1.2 ns over the corners.
+
+Fix: each comparator now has a preamplifier ahead of its latch, with one y2 line and one tap on each of its pairs, so the latch's kick no longer reaches the taps.
+The quant bench counts no wrong decision at any corner, and the thresh bench, with the second integrator driving y2, reads a worst threshold error of 0.55 mV at tt, 1.98 at ss_hot, 0.76 at ss_cold and 1.61 at ff_cold against 5 mV (``signoff sim``, schematic).

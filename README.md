@@ -11,63 +11,79 @@ turn the codes into 4 kS/s words.
 
 ```
 VINP/VINN -Rin-+--[Cs]----> OTA1 (Ci1) --- y1 ---+--[Cy2d]--+
-               |              ^                  +--[Cy2s]--+--> OTA2 (Ci2) -- y2 --> 8 x StrongARM --> D[8:1]
+               |              ^                  +--[Cy2s]--+--> OTA2 (Ci2) -- y2 --> 8 x comparator --> D[8:1]
                +--[Cx2]-------|-----------------------------+                   ^ rppd ladder      |
-                              +-- 8 x Cu DAC <-- DAC drivers <------------------------------------+
-CLK -> clkgen -> PH1, PH2, PH1D, PH2D, CMP     bias -> OTA currents, VCMI     D[8:1] -> outbuf -> DVDD
+                              +-- 8 x Cu DAC <-- hi/lo lines <-- DAC drivers <---------------------+
+CLK -> clkgen -> PH1, PH2, PH1D, PH2D, CMP, DACEN     bias -> OTA currents, VCMI     D[8:1] -> outbuf -> DVDD
 ```
 
 Every block is transistors on the PDK: sg13_hv devices, cap_cmim capacitors
 and rppd resistors. Leaf cells are xschem schematics in `cells/`, the levels
 above are SPICE in `netlist/`, and the benches are ngspice decks in
-`benches/`. `doc/blocks.rst` has the ports, `doc/polarity.rst` the signs,
-`doc/design_review.rst` the review of the plan and the CPU record, and
-`doc/failures/` a note on each design failure met so far.
+`benches/`. The first integrator (OTA1, its switches and the capacitor array)
+is drawn by one Magic script, `layout/int1.tcl` (`doc/layout.rst`), and every
+bench that holds it simulates its extracted layout. `doc/blocks.rst` has the
+ports, `doc/polarity.rst` the signs, `doc/design_review.rst` the review with
+the CPU record, and `doc/failures/` a note on each design failure met so far.
 
 ## Results
 
-Every figure is from the schematic. Nothing here is from an extracted layout
-or from the model, neither of which exists yet.
+"Extracted" means the drawn first integrator from its layout (capacitance
+only) with the other cells' schematics; "schematic" means schematics only.
+Nothing here is from the model, which is not built yet.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | State |
-|---|---|---|---|---|---|---|---|
-| ota1_pm | >= 60 deg | 95.3 | 101.3 | 99.4 | 92.2 | loop1 | met |
-| ota1_pm1 (project) | >= 45 deg | 81.4 | 81.7 | 81.1 | 81.2 | loop1 | met |
-| ota1_cm_pm | >= 45 deg | 91.4 | 91.7 | 91.6 | 91.3 | loop1 | met |
-| ota2_pm | >= 60 deg | 89.7 | 89.5 | 90.1 | 89.6 | loop2 | met |
-| ota2_cm_pm | >= 45 deg | 86.8 | 87.3 | 86.9 | 86.5 | loop2 | met |
-| settling | <= 150 ns | 303.5 | 311.1 | 268.9 | 312.7 | settle | missed, pending |
-| psrr, worst of 30 seeds | >= 60 dB | 122.4 | | | | psrr1 | met |
-| startup, worst of four runs | <= 20 us | 0 | 0.1 | 0 | 0 | startup | met |
-| int2_direct (project) | -84 to -76 mV | -79.2 | -79.1 | -79.3 | -79.2 | int2 | met |
-| int2_step (project), worst | -42 to -38 mV | -39.2 | -38.9 | -39.3 | -39.2 | int2 | met |
-| tgate_ron (project) | <= 500 ohm | 204.6 | 387.4 | 275.9 | 141.8 | tgate | met |
-| main_tt | <= 0.5 % FS | 0.005 | | | | modulator, three parts | met outside sign-off, pending |
-| swing | <= 200 mV | 43.2 | | | | modulator, three parts | met at tt outside sign-off, pending |
-| power | <= 2.0 mW | 1.66 | | | | modulator, three parts | met outside sign-off, pending |
-| main, cmshift | | not run | | | | modulator, cmshift | pending |
+Block rows, each from `signoff sim signoff/modulator.toml BENCH` at the corner
+(this state of the circuit, except where a note says otherwise):
 
-The block rows come from the sign-off run in a clean clone (`.ci/run`, which
-leaves `build/signoff/modulator/spec/values.csv`). The whole-modulator figures
-come from the modulator bench's deck at tt split into its three parts (zero,
-+0.8 FS and -0.8 FS), each 296.5 clocks with its own 16-clock RST preroll and
-run side by side outside the sign-off run. The sinc2-weighted means were
-+0.000061, +0.800009 and -0.799918, so the offset is 0.006 % FS and the error
-after the zero measurement 0.005 % FS.  The cell figures below come from `signoff sim` of each
-bench and are the plan's targets for the cells, not rows of the specification.
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | From | State |
+|---|---|---|---|---|---|---|---|---|
+| ota1_pm | >= 60 deg | 85.2 | 87.6 | 86.4 | 83.9 | loop1 | extracted | met |
+| ota1_pm1 (project) | >= 45 deg | 78.4 | 79.4 | 78.4 | 77.9 | loop1 | extracted | met |
+| ota1_cm_pm | >= 45 deg | 89.3 | 90.5 | 89.6 | 88.4 | loop1 | extracted | met |
+| ota2_pm | >= 60 deg | 94.3 | 94.0 | 91.3 | 95.8 | loop2 | extracted | met |
+| ota2_cm_pm | >= 45 deg | 111.6 | 113.3 | 110.3 | 111.2 | loop2 | extracted | met |
+| settling | <= 150 ns | 100.3 | 139.9 | 101.9 | 83.9 | settle | extracted | met |
+| psrr, worst of 30 seeds | >= 60 dB | 115.6 | | | | psrr1 | extracted | met at tt |
+| startup, worst of four runs | <= 20 us | 0.8 | 1.2 | 1.0 | 0.5 | startup | schematic | met |
+| int2_direct (project) | -84 to -76 mV | -78.7 | -78.0 | -78.9 | -78.8 | int2 | schematic | met |
+| int2_step (project), worst | -42 to -38 mV | -40.0 | -40.1 | -39.9 | -38.7 | int2 | schematic | met |
+| thresholds (project) | <= 5 mV | 0.55 | 1.98 | 0.76 | 1.61 | thresh | schematic | met |
+| tgate_ron (project) | <= 500 ohm | 204.6 | 387.4 | 275.9 | 141.8 | tgate | schematic | met |
+
+The loop, settle and psrr figures used Magic's netlist of the drawn first
+integrator; the sign-off now simulates the same netlist with its parallel
+fingers merged (`doc/failures/67-extracted-core-fingers.rst`), on which settle
+read 98.2 ns at tt. The ss_cold and ff_cold threshold figures are from an
+earlier run of the same quantizer.
+
+Whole-modulator rows, from the modulator bench's three tt parts in the
+sign-off run of a clean clone (`.ci/run`), extracted first integrator:
+
+The sign-off run's figures for main_tt, main and swing at tt, power and the
+offset are in its table (`build/signoff/modulator/spec/table.md`). A 24-clock
+probe of the zero part at tt (8 clocks after the release) read 2.03 mW, and
+y1 and y2 peaks of 1.9 mV and 9.1 mV at zero input.
+
+The modulator bench at ss_hot, ss_cold and ff_cold (`make corners`), the
+cmshift bench over its five seeds (`make mc`) and the preroll check
+(`make preroll`) have not run on the drawn core, so main and swing at those
+corners, cmshift and the preroll check have no figure yet. The power row
+misses at tt (`doc/failures/68-power-over-limit.rst`).
+
+Cell figures, the plan's targets for the cells and not rows of the
+specification (noise1 and quant, schematic):
 
 | Cell figure | Target | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| OTA1 flicker, 8 Hz to 2 kHz at its input, uV rms | <= 1.5 | 1.115 | 1.327 | 1.096 | 1.016 | noise1 |
-| OTA1 gm, mS | >= 1.5 at ss_hot | 2.17 | 1.72 | 2.32 | 2.39 | noise1 |
-| OTA1 supply current, uA | <= 350 | 339.9 | 339.2 | 339.5 | 340.3 | noise1 |
-| OTA1 offset sigma over 30 seeds, mV | <= 0.5 | 0.37 | 0.39 | | | psrr1 |
-| OTA2 supply current, uA | <= 50 | 49.4 | 47.7 | 49.6 | 50.3 | loop2 |
-| comparator decision at 1 LSB overdrive, ns | < 10 | 0.82 | 1.18 | 0.97 | 0.66 | quant |
-| decisions wrong 5 mV from a threshold | 0 of 14 | 2 | 3 | 2 | 2 | quant |
-| quantizer supply current, uA | 20 (ladder) | 24.0 | 19.8 | 19.9 | 29.1 | quant |
-| DAC driver delay, PH2D to hi, ns | < 3 | 0.21 | 0.32 | 0.25 | 0.16 | quant |
+| OTA1 flicker, 8 Hz to 2 kHz at its input, uV rms | <= 1.5 | 1.180 | 1.423 | 1.152 | 1.072 | noise1 |
+| OTA1 gm, mS | >= 1.5 at ss_hot | 1.894 | 1.486 | 2.031 | 2.096 | noise1 |
+| OTA1 supply current, uA | <= 350 | 409.9 | 405.4 | 410.5 | 412.1 | noise1 |
+| OTA1 offset sigma over 30 seeds, mV | <= 0.5 | 0.17 | | | | psrr1 |
+| comparator decision at 1 LSB overdrive, ns | < 10 | 0.79 | 1.17 | 0.94 | 0.61 | quant |
+| decisions wrong 5 mV from a threshold | 0 | 0 | 0 | 0 | 0 | quant |
 
+OTA1's gm at ss_hot and its supply current miss their targets and stand in
+`signoff/pending` (ota1_targets).
 
 The rows of the specification that are not met or not run yet are listed, each
 with its reason, in `signoff/pending`, which CI prints.
@@ -75,18 +91,25 @@ with its reason, in `signoff/pending`, which CI prints.
 ## Commands
 
 `signoff` is a tool this project needs: it is the project's sign-off, and it
-is installed on the design machine with ngspice, xschem and the IHP SG13G2 PDK
-under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. While rows stand in `signoff/pending` the verdict is
-`SIGNOFF OPEN`.
+is installed on the design machine with ngspice, xschem, Magic and the IHP
+SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict
+is `SIGNOFF OPEN`.
 
 ```
-make typ     # whole modulator at tt, 256 clocks each at 0, +0.8 FS and -0.8 FS
-make test    # pytest of the measurement code, then signoff run signoff/modulator.toml
+make typ     # whole modulator at tt: 0, +0.8 FS and -0.8 FS side by side, 256 clocks each
+make test    # pytest of the measurement code, then the sign-off runs
 ```
 
 `make typ` prints the codes, the sinc2-weighted mean codes and the peak swings
-of both integrators. It takes about seven CPU-hours on one core (see the CPU
-record in `doc/design_review.rst`), which is why the whole-modulator benches
-live in `signoff/long.toml` and not in the sign-off run. `.ci/run` installs
-what the checks use and calls `make test`.
+of both integrators. Its three parts run side by side, one
+core each, and cost about 38 CPU-minutes each (CPU record in
+`doc/design_review.rst`), so it takes about 40 minutes on a machine with three
+free cores; it has not been timed on its own on the drawn core. `.ci/run` installs what
+the checks use and calls `make test`.
+
+Longer runs, outside CI: `make corners` (the modulator bench at the four
+corners, three parts each), `make mc` (cmshift at tt over the sign-off's five
+mismatch seeds), `make preroll` (a run from the operating point against one
+after the RST preroll, at ss_cold and ff_cold), `make core` (the drawn first
+integrator) and `make picture` (its picture in `doc/`).
