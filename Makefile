@@ -28,7 +28,7 @@ $(NOISE): scripts/logic_noise.py
 
 # whole modulator at tt: zero, +0.8 FS and -0.8 FS side by side, 256 clocks each after the RST preroll
 typ: all core
-	signoff sim $(CONFIG) modulator --corner tt --out $(SIM).typ
+	signoff sim $(CONFIG) modulator -D modulator_corners=tt --corner tt --out $(SIM).typ
 	@cat $(SIM).typ/spec/modulator/tt/command.log
 
 # the modulator bench at the four corners, and cmshift at tt over the sign-off's five seeds
@@ -49,7 +49,7 @@ preroll: all core
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-core: build/layout/int1.gds build/layout/int1.merged.spice build/xschem/ota1.spice build/xschem/tgate.spice
+core: build/layout/int1.gds build/xschem/ota1.spice build/xschem/tgate.spice
 
 # the layout picture of the datasheet
 picture: doc/int1_layout.png
@@ -59,23 +59,14 @@ build/layout/int1.gds: layout/int1.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/int1.tcl > magic.log 2>&1 < /dev/null
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# Magic's extraction of the drawn core (capacitance only), and the same with its parallel fingers merged,
-# which the whole-modulator benches simulate (1,202 fingers as 210 devices)
-build/extracted/int1.spice: build/layout/int1.gds signoff/int1.toml build/xschem/ota1.spice build/xschem/tgate.spice
-	signoff extract signoff/int1.toml int1
-
-build/layout/int1.merged.spice: build/extracted/int1.spice scripts/merge_parallel.py
-	$(PYTHON) scripts/merge_parallel.py $< $@
-
 doc/int1_layout.png: build/layout/int1.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd width=900 -rd height=460
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the modulator bench's three parts run as one job of three ngspice processes, so two cores fewer
 signoff: all core
-	signoff run $(CONFIG) -j $$(( $(CORES) > 3 ? $(CORES) - 2 : 1 ))
+	signoff run $(CONFIG)
 	signoff run signoff/int1.toml
 
 test: pytest signoff

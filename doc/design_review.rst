@@ -65,9 +65,9 @@ Findings on the plan
      - The first whole-modulator run at tt, timed with its time points,
        and the wall time of CI.
      - Missed: the best of three recorded attempts costs 8.2 CPU-seconds
-       a clock at tt against 1.4 (CPU record below). The three tt parts of
-       the modulator bench run side by side inside the sign-off run; CI's
-       wall time is in the CPU record.
+       a clock at tt against 1.4 on the schematic core, and about 30 on the
+       drawn core (CPU record below). The whole-modulator parts run outside
+       the sign-off run; CI's wall time is in the README.
    * - 5
      - A bias that never starts reaches 90 % of its final (leakage) current
        at once, and a working one on a 1 ms ramp reads 500 us or less than
@@ -192,10 +192,11 @@ that cover them:
      - A 256-clock part at tt timed with rusage, at most 4 CPU-seconds a
        clock; the modulator and cmshift benches in the sign-off run.
      - Cost missed after three recorded attempts (8.2 CPU-seconds a clock at
-       best, CPU record below). The modulator bench's three tt parts run in
-       the sign-off run; its other corners and cmshift run in
-       ``make corners`` and ``make mc`` and stand pending with their
-       figures.
+       best on the schematic core), and the drawn core took it to about 30
+       (CPU record below, note 67). The modulator and cmshift benches are
+       command benches of the sign-off configuration, but its run holds
+       none of their parts; ``make typ``, ``make corners`` and ``make mc``
+       run them, and their rows stand pending.
    * - R5
      - psrr1 fed OTA1 from an ideal bias and VCMI, so it could not fail for
        the supply path that matters (122 dB).
@@ -264,7 +265,7 @@ attempt 3: nine-stage delay lines                552       161       3.47      4
 ideal phase sources, no clock generator          486       56        3.09      3.24     5.4
 cshunt 1e-16 (note 53)                           560       163       --        --       --
 drawn core, Magic's netlist, ten runs on 8 cores 543       152       3.35      12.9     30
-drawn core, fingers merged, three runs on 8      551       160       3.40      3.17     7.7
+drawn core, fingers merged (m), three runs on 8  551       160       3.40      3.17     7.7
 ================================================ ========= ========= ========= ======== ===========
 
 Attempts 1 to 3 are failure note 51 (schematic first integrator, 42-clock
@@ -272,17 +273,20 @@ runs less a 16-clock run); the iteration time there ranged from 3.4 to 7.4 ms
 with other simulations on the machine, so the CPU-seconds a clock are from
 3.4 ms at best. The last two rows are 24-clock runs of the zero part (16
 clocks of preroll and 8 after the release) on the drawn first integrator
-(note 67); the operating point adds about 3 CPU-minutes to a part, so a part
-of 272.25 clocks costs about 38 CPU-minutes. The target of 4 CPU-seconds a
-clock is missed after three recorded attempts; with ideal phases the rest of
-the circuit alone took 5.4, so no clock generator gets there, and
+(note 67): Magic writes each finger as a device, 1,202 in the core, and the
+cost an iteration follows. Merging the parallel fingers brought it back to 7.7
+CPU-seconds a clock, but broke the loop benches' operating point, so the
+sign-off simulates Magic's netlist and the merge was dropped. The target of 4
+CPU-seconds a clock is missed after three recorded attempts; with ideal phases
+the rest of the circuit alone took 5.4, so no clock generator gets there, and
 ``signoff/pending`` carries it.
 
 reltol 1e-3 stays: on a 256-clock part at +0.8 FS the sinc2-weighted means
 were +0.800130 at reltol 1e-3 and +0.800115 at reltol 1e-4, 0.0015 % FS apart
 against the 0.01 % FS allowed (note 51).
 
-The sign-off run holds the modulator bench's three tt parts side by side,
-each a single-thread ngspice run; its other corners (``make corners``) and
-cmshift's five seeds (``make mc``) are left out for their cost. CI's wall time
-is recorded in the README.
+The modulator and cmshift benches are in the sign-off configuration, each
+part a single-thread ngspice run, but at about 30 CPU-seconds a clock a part
+takes over two CPU-hours, so the sign-off run holds none of them (its
+``[vars]``) and ``make typ``, ``make corners`` and ``make mc`` run them. CI's
+wall time is recorded in the README.

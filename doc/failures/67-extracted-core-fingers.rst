@@ -5,8 +5,13 @@ With the drawn first integrator in place of its schematic, the whole-modulator p
 A 24-clock probe of the zero part at tt (the bench's deck cut to 8 clocks after the 16-clock preroll, ngspice's rusage, ten runs sharing the eight cores) took 543 accepted and 152 rejected points a clock at 3.35 iterations a point, as before, but 12.9 ms an iteration: 30 CPU-seconds a clock.
 
 Magic writes each finger of a drawn device as its own instance, so the extracted core held 1,202 PSP devices, where the schematic of the whole modulator holds 704; the input pair alone is 260 fingers a side.
-Fingers that share their four nets, W, L and junction sizes are one device with a multiplier, so ``scripts/merge_parallel.py`` writes the extraction again with each such group as one instance with m set to its count (source and drain put in one order first), and every capacitor and resistor unchanged: 210 devices.
-The sign-off simulates that netlist (``extracted`` of the int1 cell in the sign-off configuration); LVS and the drawn core's own sign-off still use Magic's netlist.
+Fingers in parallel are one device, so a script wrote the extraction again with the fingers that share their four nets, W and L joined, and every capacitor and resistor unchanged, for the sign-off to simulate (``extracted`` of the int1 cell).
 
-The same probe on the merged netlist (three runs on the machine) took 551 accepted and 160 rejected points a clock, 3.40 iterations a point and 3.17 ms an iteration: 7.7 CPU-seconds a clock, plus about 3 CPU-minutes for the operating point.
-settle at tt read 98.2 ns on it, against 100.3 ns on Magic's netlist before the bias cell's gate-line capacitors (note 66).
+With each group as one instance and a multiplier (m, 210 devices), a 24-clock probe of the zero part at tt (three runs on the machine) took 551 accepted and 160 rejected points a clock, 3.40 iterations a point and 3.17 ms an iteration: 7.7 CPU-seconds a clock, plus about 3 CPU-minutes for the operating point; settle read 98.2 ns at tt on it.
+But the loop1 operating point at tt then failed (gmin and source stepping), and a multiplier also gives every copy one finger's mismatch, since the kit draws mismatch once an instance.
+With the fingers' widths and junctions added up into devices of as many fingers (ng) it failed the same way, whether as whole devices (141), devices of up to 10 fingers or of up to 26; merging only the input pair was enough to fail it at tt, merging everything else was not.
+With up to 26 fingers a device it converged at tt and ss_cold but not at ss_hot and ff_cold, and nodesets for OTA1's internal nodes from Magic's netlist's operating point did not rescue it.
+
+So the sign-off simulates Magic's netlist as it is, on which loop1, loop2, settle and psrr1 converge at every corner, and the merge was dropped.
+The whole-modulator parts on it cost about 30 CPU-seconds a clock, so the sign-off run holds none of them; they stand pending, and make typ, make corners and make mc run them.
+Open: why the loop fixture's operating point fails when the input pair is one device or a few, while the schematic's single 260-finger pair converges.

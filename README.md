@@ -50,25 +50,21 @@ Block rows, each from `signoff sim signoff/modulator.toml BENCH` at the corner
 | thresholds (project) | <= 5 mV | 0.55 | 1.98 | 0.76 | 1.61 | thresh | schematic | met |
 | tgate_ron (project) | <= 500 ohm | 204.6 | 387.4 | 275.9 | 141.8 | tgate | schematic | met |
 
-The loop, settle and psrr figures used Magic's netlist of the drawn first
-integrator; the sign-off now simulates the same netlist with its parallel
-fingers merged (`doc/failures/67-extracted-core-fingers.rst`), on which settle
-read 98.2 ns at tt. The ss_cold and ff_cold threshold figures are from an
-earlier run of the same quantizer.
+The loop, settle and psrr figures are on Magic's netlist of the drawn first
+integrator (capacitance only), which the sign-off simulates. The ss_cold and
+ff_cold threshold figures are from an earlier run of the same quantizer.
 
-Whole-modulator rows, from the modulator bench's three tt parts in the
-sign-off run of a clean clone (`.ci/run`), extracted first integrator:
-
-The sign-off run's figures for main_tt, main and swing at tt, power and the
-offset are in its table (`build/signoff/modulator/spec/table.md`). A 24-clock
-probe of the zero part at tt (8 clocks after the release) read 2.03 mW, and
-y1 and y2 peaks of 1.9 mV and 9.1 mV at zero input.
-
-The modulator bench at ss_hot, ss_cold and ff_cold (`make corners`), the
-cmshift bench over its five seeds (`make mc`) and the preroll check
-(`make preroll`) have not run on the drawn core, so main and swing at those
-corners, cmshift and the preroll check have no figure yet. The power row
-misses at tt (`doc/failures/68-power-over-limit.rst`).
+Whole-modulator rows (main_tt, main, swing, power, cmshift) have no figure on
+the drawn core yet. On it a part costs about 30 CPU-seconds a clock
+(`doc/failures/67-extracted-core-fingers.rst`), so the sign-off run holds none
+of the modulator and cmshift parts, and the runs of `make typ` and
+`make corners` started here were stopped unfinished after 70 to 95
+CPU-minutes a part. A 24-clock probe of the zero part at tt (8 clocks after the
+release) read 2.017 mW against the 2.0 mW power row
+(`doc/failures/68-power-over-limit.rst`) and a y1 peak of 1.5 mV. The preroll
+check (`make preroll`) has not run on the drawn core either. On the schematic
+first cut the three tt parts had read an error of 0.005 % FS, a 43.2 mV swing
+and 1.66 mW.
 
 Cell figures, the plan's targets for the cells and not rows of the
 specification (noise1 and quant, schematic):
@@ -103,9 +99,9 @@ make test    # pytest of the measurement code, then the sign-off runs
 
 `make typ` prints the codes, the sinc2-weighted mean codes and the peak swings
 of both integrators. Its three parts run side by side, one
-core each, and cost about 38 CPU-minutes each (CPU record in
-`doc/design_review.rst`), so it takes about 40 minutes on a machine with three
-free cores; it has not been timed on its own on the drawn core. `.ci/run` installs what
+core each; on the drawn core each costs about 30 CPU-seconds a clock, over two
+CPU-hours for its 272 clocks, so `make typ` takes hours rather than minutes and
+has not finished here (CPU record in `doc/design_review.rst`). `.ci/run` installs what
 the checks use and calls `make test`.
 
 Longer runs, outside CI: `make corners` (the modulator bench at the four
