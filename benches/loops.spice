@@ -84,10 +84,14 @@ ib21 ib21 0 10u
 .nodeset v(xa.q1)={vdd} v(xa.q2)={vdd} v(xa.q3)={vdd} v(xa.q4)={vdd} v(xa.q5)=0 v(xa.q6)=0 v(xa.q7)=0 v(xa.q8)=0
 .nodeset v(xb.q1)={vdd} v(xb.q2)={vdd} v(xb.q3)={vdd} v(xb.q4)={vdd} v(xb.q5)=0 v(xb.q6)=0 v(xb.q7)=0 v(xb.q8)=0
 
-* integrator outputs and virtual grounds at their common modes, and OTA2's CMFB near its level:
-* without them the operating point failed at ss_hot and ss_cold (gmin and source stepping)
+* integrator outputs and virtual grounds at their common modes: without them the operating point
+* failed at ss_hot and ss_cold (gmin and source stepping)
 .nodeset v(xa.o1p)=1.2 v(xa.o1n)=1.2 v(xb.o1p)=1.2 v(xb.o1n)=1.2
 .nodeset v(xa.xint1.vgp)=1.2 v(xa.xint1.vgn)=1.2 v(xb.xint1.vgp)=1.2 v(xb.xint1.vgn)=1.2
+* OTA2's outputs and CMFB node near their levels help at the 3.0 V corners only; at tt they made the
+* operating point fail (note 65)
+.if (vdd < 3.15)
 .nodeset v(xa.o2p)={vdd/2} v(xa.o2n)={vdd/2} v(xb.o2p)={vdd/2} v(xb.o2n)={vdd/2}
 .nodeset v(xa.xint2.xota.cmfb)={vdd-0.86} v(xb.xint2.xota.cmfb)={vdd-0.86}
+.endif
 
