@@ -102,7 +102,10 @@ of both integrators. Its three parts run side by side, one
 core each; on the drawn core each costs about 30 CPU-seconds a clock, over two
 CPU-hours for its 272 clocks, so `make typ` takes hours rather than minutes and
 has not finished here (CPU record in `doc/design_review.rst`). `.ci/run` installs what
-the checks use and calls `make test`.
+the checks use and calls `make test`; in a clean clone with an empty HOME it
+took 2,053 s of wall time on 8 cores (commit 4634bbd): the modulator sign-off
+ended SIGNOFF OPEN, every open item on `signoff/pending`, and the drawn first
+integrator's SIGNOFF PASS.
 
 Longer runs, outside CI: `make corners` (the modulator bench at the four
 corners, three parts each), `make mc` (cmshift at tt over the sign-off's five
