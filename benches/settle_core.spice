@@ -102,10 +102,32 @@ vvg vgs 0 1.2
 rvg2p vgs vg2p 1k
 rvg2n vgs vg2n 1k
 rvmid vgs vmid 1k
-xcy2dp ydp y1p cap_cmim w=9.075u l=9.075u m=8
-xcy2dn ydn y1n cap_cmim w=9.075u l=9.075u m=8
-xcy2sp typ bysp cap_cmim w=9.075u l=9.075u m=4
-xcy2sn tyn bysn cap_cmim w=9.075u l=9.075u m=4
+* each unit its own instance, as in int2: a multiplier on the kit's subcircuit could be dropped,
+* and copies would share one mismatch draw
+xcy2dp1 ydp y1p cap_cmim w=9.075u l=9.075u
+xcy2dp2 ydp y1p cap_cmim w=9.075u l=9.075u
+xcy2dp3 ydp y1p cap_cmim w=9.075u l=9.075u
+xcy2dp4 ydp y1p cap_cmim w=9.075u l=9.075u
+xcy2dp5 ydp y1p cap_cmim w=9.075u l=9.075u
+xcy2dp6 ydp y1p cap_cmim w=9.075u l=9.075u
+xcy2dp7 ydp y1p cap_cmim w=9.075u l=9.075u
+xcy2dp8 ydp y1p cap_cmim w=9.075u l=9.075u
+xcy2dn1 ydn y1n cap_cmim w=9.075u l=9.075u
+xcy2dn2 ydn y1n cap_cmim w=9.075u l=9.075u
+xcy2dn3 ydn y1n cap_cmim w=9.075u l=9.075u
+xcy2dn4 ydn y1n cap_cmim w=9.075u l=9.075u
+xcy2dn5 ydn y1n cap_cmim w=9.075u l=9.075u
+xcy2dn6 ydn y1n cap_cmim w=9.075u l=9.075u
+xcy2dn7 ydn y1n cap_cmim w=9.075u l=9.075u
+xcy2dn8 ydn y1n cap_cmim w=9.075u l=9.075u
+xcy2sp1 typ bysp cap_cmim w=9.075u l=9.075u
+xcy2sp2 typ bysp cap_cmim w=9.075u l=9.075u
+xcy2sp3 typ bysp cap_cmim w=9.075u l=9.075u
+xcy2sp4 typ bysp cap_cmim w=9.075u l=9.075u
+xcy2sn1 tyn bysn cap_cmim w=9.075u l=9.075u
+xcy2sn2 tyn bysn cap_cmim w=9.075u l=9.075u
+xcy2sn3 tyn bysn cap_cmim w=9.075u l=9.075u
+xcy2sn4 tyn bysn cap_cmim w=9.075u l=9.075u
 xs1n ydp ph1d vg2p 0 sg13_hv_nmos w=12u l=0.45u ng=2
 xs1p vg2p ph1db ydp avdd sg13_hv_pmos w=24u l=0.45u ng=4
 xs2n ydn ph1d vg2n 0 sg13_hv_nmos w=12u l=0.45u ng=2
