@@ -11,7 +11,7 @@ CORES ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists typ corners mc preroll test pytest signoff clean core picture
+.PHONY: all netlists typ corners mc preroll test pytest signoff clean core picture decim flow
 
 all: netlists $(NOISE)
 
@@ -61,6 +61,13 @@ build/layout/int1.gds: layout/int1.tcl layout/extblock.py
 
 doc/int1_layout.png: build/layout/int1.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd width=900 -rd height=460
+
+# sinc3 decimator: the Icarus bench with its reset test, and the stock OpenROAD flow (build/decim, build/flow)
+decim:
+	$(PYTHON) scripts/decim.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

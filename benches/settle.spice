@@ -9,18 +9,16 @@
 .param period=976.5625n
 .param half={period/2}
 
-* supplies, bias currents, reference and VCMI as on die
+* supplies and reference; the bias cell makes both OTA currents and VCMI, decoupled as on die
 vavdd avdds 0 {vdd}
 ravdd avdds avdd 1
-ib1 ib1 0 10u
-ib2 ib2 0 10u
 vrefp refps 0 1.225
 vrefn refns 0 1.175
 rrefp refps vrefp 100
 rrefn refns vrefn 100
-vcm0 vcm0 0 1.2
-rcm vcm0 vcmi 10k
+xbias vcmi ib1 ib2 avdd 0 bias
 xccm vcmi 0 cap_cmim w=81.65u l=81.65u
+.nodeset v(vcmi)={4*vdd/11} v(ib1)={vdd-1.3} v(ib2)={vdd-1.3}
 
 * sense lines, 25 mV differential about 1.2 V, through Rin as in the modulator
 vsp sps 0 pwl(0 1.2 {3.6*period} 1.2 {3.6*period + 10n} 1.2125)

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import codes
+import merge_parallel
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "modulator.spice"
@@ -136,7 +137,18 @@ def main(argv=None):
             print(f"error: {path} is missing", file=sys.stderr)
             return 1
 
-    if failures := run(args.bench, folder, header, netlist, vcore):
+    # the drawn core's fingers as one device a group, which cuts a part's cost about fourfold
+    merged = folder / "netlist.merged.spice"
+    try:
+        text, fingers, devices = merge_parallel.merge(netlist.read_text())
+    except merge_parallel.BadNetlist as error:
+        print(f"error: {netlist}: {error}", file=sys.stderr)
+        return 1
+    folder.mkdir(parents=True, exist_ok=True)
+    merged.write_text(f"* {netlist} with its parallel MOS fingers merged: {fingers} fingers as {devices} devices\n" + text)
+    print(f"netlist: {fingers} MOS fingers as {devices} devices")
+
+    if failures := run(args.bench, folder, header, merged, vcore):
         for line in failures:
             print(f"error: {line}", file=sys.stderr)
         return 1

@@ -23,11 +23,13 @@ def fake_ngspice(folder, body):
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     return str(folder)
 
+CASES = Path(__file__).parent / "cases"
+
 
 def environment(monkeypatch, tmp_path, body):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", body) + os.pathsep + os.environ["PATH"])
-    for name in ("header", "netlist"):
-        (tmp_path / f"{name}.spice").write_text("* empty\n")
+    (tmp_path / "header.spice").write_text("* empty\n")
+    (tmp_path / "netlist.spice").write_text((CASES / "fingers.spice").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
@@ -84,7 +86,7 @@ def test_clean_parts_without_codes_fail(tmp_path, monkeypatch, capsys):
     environment(monkeypatch, tmp_path, f"Circuit: part\n{RUSAGE}{printed}")
     assert parts.main(["cmshift"]) == 1
     assert "codes.txt is missing" in capsys.readouterr().err
-    assert sorted(path.name for path in (tmp_path / "run").iterdir()) == ["high", "low"]
+    assert sorted(path.name for path in (tmp_path / "run").iterdir()) == ["high", "low", "netlist.merged.spice"]
 
 
 def test_missing_environment_fails(monkeypatch):
@@ -107,3 +109,18 @@ def test_a_corner_left_out_fails_and_runs_nothing(tmp_path, monkeypatch, capsys)
     assert "left out of this run" in capsys.readouterr().err
     assert not (tmp_path / "run").exists()
     assert parts.main(["modulator", "--corners", "all,tt"]) == 1
+
+
+def test_parts_simulate_the_merged_netlist(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path, "Circuit: part\nTimestep too small; time = 1e-6")
+    parts.main(["cmshift"])
+    assert "6 MOS fingers as 3 devices" in capsys.readouterr().out
+    merged = tmp_path / "run" / "netlist.merged.spice"
+    assert merged.is_file() and f'.include "{merged}"' in (tmp_path / "run" / "low" / "run.sp").read_text()
+
+
+def test_netlist_without_devices_fails(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path, "Circuit: part")
+    (tmp_path / "netlist.spice").write_text("* empty\n")
+    assert parts.main(["cmshift"]) == 1
+    assert "no MOS device" in capsys.readouterr().err
