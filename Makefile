@@ -11,7 +11,7 @@ CORES ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists typ corners mc preroll test pytest signoff clean core picture decim flow
+.PHONY: all netlists typ corners mc preroll agree test pytest signoff clean core picture decim flow model datasheet
 
 all: netlists $(NOISE)
 
@@ -39,6 +39,11 @@ corners: all core
 mc: all core
 	signoff sim $(CONFIG) cmshift -D cmshift_corners=tt --corner tt -j $$(( ($(CORES) + 1) / 2 )) --out $(SIM).mc
 	@cat $(SIM).mc/spec/table.md
+
+# the model against the transistors at tt: the -0.8 FS part and the model's run of the same clocks
+agree: all core
+	signoff sim $(CONFIG) agree -D agree_corners=tt --corner tt --out $(SIM).agree
+	@cat $(SIM).agree/spec/agree/tt/command.log
 
 # a run straight from the operating point against one after the RST preroll, at ss_cold and ff_cold
 preroll: all core
@@ -69,6 +74,12 @@ decim:
 flow:
 	$(PYTHON) flow/run.py
 
+# datasheet plots from a model bench's parameters (make model first) and the modulator runs that exist
+PARAMETERS ?= build/signoff/model.$(CORNER)/spec/model/$(CORNER)/parameters.json
+datasheet:
+	$(PYTHON) scripts/datasheet.py --parameters $(PARAMETERS) --label "$(CORNER)" \
+		$(foreach c,tt ss_hot ss_cold ff_cold,$(if $(wildcard $(SIM).typ/spec/modulator/$(c)/zero $(SIM).corners/spec/modulator/$(c)/zero),--run $(c) $(firstword $(wildcard $(SIM).typ/spec/modulator/$(c) $(SIM).corners/spec/modulator/$(c))) $(if $(filter tt,$(c)),1.2,$(if $(filter ff_cold,$(c)),1.32,1.08))))
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -80,3 +91,11 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# the model bench at one corner: block decks, parameters and figures (make model CORNER=ss_hot AMP=-6 RIPPLE=20m)
+CORNER ?= tt
+AMP ?= -6
+RIPPLE ?= 20m
+model: all core
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 -D model_args="--amplitude $(AMP) --ripple $(RIPPLE)" --out build/signoff/model.$(CORNER)
+	@cat build/signoff/model.$(CORNER)/spec/model/$(CORNER)/command.log

@@ -31,8 +31,11 @@ Findings on the plan
        v to e (1, -2, 1).
      - Transistor half met: +10 mV on y1 gives -78.0 to -78.9 mV at once
        and a further -38.7 to -40.1 mV in each later clock over the four
-       corners (int2, ``signoff sim`` at each corner, schematic). The model
-       half waits for the model.
+       corners (int2, ``signoff sim`` at each corner, schematic). Model
+       half met: the impulse response of v to e reads 1, -2, 1, and with
+       Cy2s wired straight it does not
+       (tests/test_model.py, the first two cases); the model bench reads
+       direct2 = 1.974 and integral2 = 0.980 from the transistors at tt.
    * - 2
      - Cs and the DAC step from VCMI to the virtual ground each cycle, so an
        error at OTA1's input reaches the input doubled; at a 60 dB PSRR a
@@ -42,7 +45,10 @@ Findings on the plan
      - serious
      - A model test (1 mV of OTA1 offset moves the mean code by 4.0 % FS)
        and the spur row at the worst psrr1 seed.
-     - Open. Both tests belong to the model, which is not built.
+     - Model test met: 1 mV of OTA1 offset moves the sinc2 mean by
+       4.0 % FS (tests/test_model.py). The spur row reads -133.9 dBFS at
+       tt without mismatch (model bench, ``signoff sim`` at tt, OTA1 PSRR
+       148 dB there); over its corners and seeds it runs in the sign-off.
    * - 3
      - At 60 deg the pole pair needs 8.35 tau, and at ss_hot the load is
        8.2 pF, so an OTA that meets every block budget settles in about
@@ -51,9 +57,10 @@ Findings on the plan
        capacitors (gm >= 1.5 mS).
      - serious
      - loop1 and settle at ss_hot on the same netlist.
-     - Met. At ss_hot pm_deg is 87.6 deg beside t_settle_ns 139.9 ns
+     - Met. At ss_hot pm_deg is 87.6 deg beside t_settle_ns 134.2 ns
        (loop1 and settle, ``signoff sim`` at ss_hot, both on the extracted
-       first integrator with the other cells' schematics). The first cut
+       first integrator with the other cells' schematics, settle fed from
+       the bias cell). The first cut
        had read 101.4 deg beside 311.1 ns; review finding R1 below says
        what changed.
    * - 4
@@ -65,9 +72,10 @@ Findings on the plan
      - The first whole-modulator run at tt, timed with its time points,
        and the wall time of CI.
      - Missed: the best of three recorded attempts costs 8.2 CPU-seconds
-       a clock at tt against 1.4 on the schematic core, and about 30 on the
-       drawn core (CPU record below). The whole-modulator parts run outside
-       the sign-off run; CI's wall time is in the README.
+       a clock at tt against 1.4 on the schematic core, and 14.6 on the
+       drawn core with its fingers merged on a loaded machine (CPU record
+       below). The whole-modulator parts run outside the sign-off run;
+       CI's wall time is in the README.
    * - 5
      - A bias that never starts reaches 90 % of its final (leakage) current
        at once, and a working one on a 1 ms ramp reads 500 us or less than
@@ -110,8 +118,12 @@ Findings on the plan
        sndr row over four corners and five seeds; a model test with a known
        noise density at OTA1's input.
      - OTA1 half met: 1.423 uV rms at ss_hot and 1.152 uV rms at ss_cold
-       against 1.5 uV (noise1, ``signoff sim`` at each corner, schematic). The sndr row and the model test wait for
-       the model.
+       against 1.5 uV (noise1, ``signoff sim`` at each corner, schematic). Model
+       half: a known white density at OTA1's input gives its in-band power
+       within 10 % (tests/test_model.py), and the sndr row reads 69.9 dB
+       at tt without mismatch (model bench, ``signoff sim`` at tt, noise an
+       estimate from .noise); over its corners and seeds it runs in the
+       sign-off.
    * - 9
      - In phase 1 the feedback factor is about 0.9 and the load 3.4 pF, so a
        second pole placed for 70 deg in phase 2 leaves about 36 deg.
@@ -150,9 +162,9 @@ that cover them:
      - serious
      - The settling row at every corner (settle, the second integrator
        attached as in the modulator); int2_direct and int2_step.
-     - Met: 100.3 ns at tt, 139.9 at ss_hot, 101.9 at ss_cold and 83.9 at
+     - Met: 100.9 ns at tt, 134.2 at ss_hot, 119.4 at ss_cold and 78.1 at
        ff_cold (settle, ``signoff sim`` at each corner, extracted first
-       integrator). int2_direct (-78.9 to -78.0 mV) and int2_step (-40.1 to -38.7 mV) stay met at every corner (int2, ``signoff sim``, schematic).
+       integrator, both OTA currents and VCMI from the bias cell; note 68). int2_direct (-78.9 to -78.0 mV) and int2_step (-40.1 to -38.7 mV) stay met at every corner (int2, ``signoff sim``, schematic).
    * - R2
      - Quantizer thresholds move with kickback onto the 41 kohm ladder taps:
        2 to 3 of 14 decisions wrong 5 mV from a threshold, 27 mV at
@@ -192,11 +204,14 @@ that cover them:
      - A 256-clock part at tt timed with rusage, at most 4 CPU-seconds a
        clock; the modulator and cmshift benches in the sign-off run.
      - Cost missed after three recorded attempts (8.2 CPU-seconds a clock at
-       best on the schematic core), and the drawn core took it to about 30
-       (CPU record below, note 67). The modulator and cmshift benches are
-       command benches of the sign-off configuration, but its run holds
-       none of their parts; ``make typ``, ``make corners`` and ``make mc``
-       run them, and their rows stand pending.
+       best on the schematic core); the drawn core took it to about 30, and
+       merging its parallel fingers in the whole-modulator benches brought it
+       to 14.6 on a loaded machine (CPU record below, notes 67 and 69). The
+       +0.8 FS part at tt still stops at clock 178 on a collapsed step
+       (note 77). The modulator and cmshift benches are command benches of
+       the sign-off configuration, but its run holds none of their parts;
+       ``make typ``, ``make corners`` and ``make mc`` run them, and their
+       rows stand pending.
    * - R5
      - psrr1 fed OTA1 from an ideal bias and VCMI, so it could not fail for
        the supply path that matters (122 dB).
@@ -266,6 +281,7 @@ ideal phase sources, no clock generator          486       56        3.09      3
 cshunt 1e-16 (note 53)                           560       163       --        --       --
 drawn core, Magic's netlist, ten runs on 8 cores 543       152       3.35      12.9     30
 drawn core, fingers merged (m), three runs on 8  551       160       3.40      3.17     7.7
+drawn core, every cell merged, 256 clocks, 8 busy 559       168       3.41      5.88     14.6
 ================================================ ========= ========= ========= ======== ===========
 
 Attempts 1 to 3 are failure note 51 (schematic first integrator, 42-clock
@@ -276,7 +292,11 @@ clocks of preroll and 8 after the release) on the drawn first integrator
 (note 67): Magic writes each finger as a device, 1,202 in the core, and the
 cost an iteration follows. Merging the parallel fingers brought it back to 7.7
 CPU-seconds a clock, but broke the loop benches' operating point, so the
-sign-off simulates Magic's netlist and the merge was dropped. The target of 4
+block benches simulate Magic's netlist and only the whole-modulator benches
+merge (``scripts/parts.py``, 1,524 fingers of all cells as 529 devices). The
+last row is the zero part of ``make typ`` (272 clocks, rusage) with all eight
+cores busy; the -0.8 FS part read 14.9, and the same points cost 3.2 ms an
+iteration on a quieter machine. The target of 4
 CPU-seconds a clock is missed after three recorded attempts; with ideal phases
 the rest of the circuit alone took 5.4, so no clock generator gets there, and
 ``signoff/pending`` carries it.

@@ -13,7 +13,8 @@ LEVELS = 8
 FULL_SCALE_TEST = 0.8
 
 # parts of each bench, in the order their figures are taken
-PARTS = {"modulator": ("zero", "plus", "minus"), "cmshift": ("low", "high"), "preroll": ("direct", "reset")}
+PARTS = {"modulator": ("zero", "plus", "minus"), "cmshift": ("low", "high"), "preroll": ("direct", "reset"),
+         "agree": ("minus",)}
 
 # figures that each part's deck prints
 PART_FIGURES = ("avdd_mw", "y1_peak_mv", "y2_peak_mv")
@@ -169,6 +170,11 @@ def preroll(parts):
     print(f"diff_pct_fs = {100 * abs(direct - reset):.6g}")
 
 
+def agreement(transistors, model):
+    """Difference of two runs' sinc2-weighted means, in % FS."""
+    return 100 * abs(sinc2_mean(transistors) - sinc2_mean(model))
+
+
 def report(bench, folder, logic_high):
     """Read every part of the bench from its own folder under folder, and print the bench's figures."""
     parts = {label: part(Path(folder) / label, logic_high) for label in PARTS[bench]}
@@ -177,7 +183,7 @@ def report(bench, folder, logic_high):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=sorted(PARTS))
+    parser.add_argument("bench", choices=sorted(set(PARTS) - {"agree"}))
     parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vcore", type=float, default=os.environ.get("SIGNOFF_VCORE"))
     args = parser.parse_args(argv)

@@ -12,6 +12,7 @@ import codes
 import merge_parallel
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 DECK = ROOT / "benches" / "modulator.spice"
 PREROLL = 16
 
@@ -99,6 +100,25 @@ def run(bench, folder, header, netlist, vcore):
     return failures
 
 
+def agree(folder, header, netlist, vdd, vcore, temperature):
+    """The -0.8 FS part against the model's run of the same 256 clocks, with parameters from this corner's blocks."""
+    from model import agree as model_agree, extract
+    from model.parameters import BadParameters
+
+    counts, _ = codes.part(folder / "minus", vcore)
+    try:
+        parameters = extract.measure(folder / "model", header, netlist, vdd, vcore, temperature)
+    except (extract.BadExtraction, BadParameters) as error:
+        print(f"error: model parameters: {error}", file=sys.stderr)
+        return 1
+    # the model leaves out device noise, which the transistors' transient lacks as well
+    model = model_agree.dc_counts(SETTINGS["minus"][0], parameters.loop)
+    codes.show("transistors", counts)
+    codes.show("model", model)
+    print(f"mean_diff_pct_fs = {codes.agreement(counts, model):.6g}")
+    return 0
+
+
 def held(corners, corner):
     """Whether a run that holds the corners in the text corners (a comma list, "all" or "none") simulates this corner."""
     names = {name.strip() for name in corners.split(",") if name.strip()}
@@ -119,6 +139,8 @@ def main(argv=None):
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         vcore = float(os.environ["SIGNOFF_VCORE"])
         corner = os.environ["SIGNOFF_CORNER"]
+        if args.bench == "agree":
+            vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         print(f"error: the sign-off environment lacks {error}", file=sys.stderr)
         return 1
@@ -152,6 +174,8 @@ def main(argv=None):
         for line in failures:
             print(f"error: {line}", file=sys.stderr)
         return 1
+    if args.bench == "agree":
+        return agree(folder, header, netlist, vdd, vcore, temperature)
     return codes.main([args.bench, "--folder", str(folder), "--vcore", str(vcore)])
 
 

@@ -232,3 +232,15 @@ def test_preroll_parts_in_both_orders(tmp_path, capsys):
         write_part(tmp_path / "reset", first_order(second))
         assert run("preroll", tmp_path) == 0
         assert figures(capsys)["diff_pct_fs"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_agreement_of_two_runs_in_both_orders():
+    four, three = np.full(codes.RUN_LENGTH, 4), np.full(codes.RUN_LENGTH, 3)
+    assert codes.agreement(four, three) == pytest.approx(25.0)
+    assert codes.agreement(three, four) == pytest.approx(25.0)
+    assert codes.agreement(four, four) == 0.0
+
+
+def test_agreement_of_a_short_run_fails():
+    with pytest.raises(codes.BadRun):
+        codes.agreement(np.full(10, 4), np.full(codes.RUN_LENGTH, 4))

@@ -124,3 +124,10 @@ def test_netlist_without_devices_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "netlist.spice").write_text("* empty\n")
     assert parts.main(["cmshift"]) == 1
     assert "no MOS device" in capsys.readouterr().err
+
+
+def test_agree_without_supply_and_temperature_fails(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path, "Circuit: part")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert parts.main(["agree"]) == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err

@@ -1,0 +1,177 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import bench, extract  # noqa: E402
+from model.parameters import BadParameters, load  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def int1_text(units=8, extracted=True):
+    """A small int1 with its capacitor instances under extracted names, and OTA1's nodes as Magic names them."""
+    lines = [".subckt int1 vinp vinn y1p y1n avdd avss"]
+    count = 0
+
+    def cap(a, b):
+        nonlocal count
+        lines.append(f"X{count} {a} {b} cap_cmim l=25.77u w=25.77u")
+        count += 1
+
+    for a, b in (("tp", "bsp"), ("tn", "bsn"), ("vgp", "y1p"), ("vgn", "y1n")):
+        for _ in range(8):
+            cap(a, b)
+    for unit in range(1, units + 1):
+        cap("tp", f"dp{unit}")
+        cap(f"dn{unit}", "tn")
+    cap("avss", "avss")
+    node = "xota_vbc" if extracted else "xota.vbc"
+    lines += [f"X{count} {node} {node} avdd avdd sg13_hv_pmos w=1u l=1u", ".ends int1"]
+    return "\n".join(lines)
+
+
+def test_capacitors_by_role():
+    roles = extract.capacitors(int1_text())
+    assert roles["csp"] == [f"x{index}" for index in range(8)]
+    assert roles["cin"] == [f"x{index}" for index in range(24, 32)]
+    assert roles["units"][0] == ("x32", "x33")
+    assert roles["units"][7] == ("x46", "x47")
+
+
+def test_a_missing_dac_unit_fails():
+    with pytest.raises(extract.BadExtraction):
+        extract.capacitors(int1_text(units=7))
+
+
+def test_ota1_names_follow_the_netlist():
+    assert extract.ota1_prefix(int1_text(extracted=True)) == "xota_"
+    assert extract.ota1_prefix(int1_text(extracted=False)) == "xota."
+
+
+def test_integrator_fit_recovers_gain_cubic_offset_and_common_mode():
+    packets = np.array([0.5, -1.0, 0.5, -0.5, 1.0, -0.5])
+    common = np.array([1.20, 1.25, 1.27, 1.28, 1.29, 1.29, 1.30])
+    steps = 0.99 * packets + 0.01 * packets ** 3 - 2e-3 + 0.05 * np.diff(common)
+    u1 = np.concatenate([[0.01], 0.01 + np.cumsum(steps)])
+    gain, cubic, offset, residual, coupling = extract.fit_integrator(u1, packets, common)
+    assert (gain, cubic, offset, coupling) == pytest.approx((0.99, 0.01, -2e-3, 0.05), abs=1e-9)
+    assert residual < 1e-12
+
+
+def test_integrator_fit_needs_two_packet_sizes():
+    with pytest.raises(extract.BadExtraction):
+        extract.fit_integrator(np.zeros(7), np.array([0.5, -0.5, 0.5, -0.5, 0.5, -0.5]))
+
+
+def test_second_integrator_fit_recovers_its_branches():
+    u1 = np.array([0.0, 0.5, -0.5, 0.0, -0.5, 0.5, 0.0])
+    sums = np.concatenate([[0], np.cumsum(u1)[:-1]])
+    y2 = 0.3 + 1.97 * u1 + 0.985 * sums
+    direct, integral, residual = extract.fit_second(y2, u1)
+    assert (direct, integral) == pytest.approx((1.97, 0.985), abs=1e-9)
+    # a swapped integrating branch reads with its sign
+    direct, integral, _ = extract.fit_second(0.3 + 2 * u1 - sums, u1)
+    assert integral == pytest.approx(-1, abs=1e-9)
+
+
+def test_settling_reads_a_known_time_constant():
+    t = np.linspace(0, 400e-9, 16001)
+    start = 20e-9
+    y = np.where(t < start, 0.0, 25e-3 * (1 - np.exp(-(t - start) / 12e-9)))
+    tau, slope = extract.settling(t, y, start, 400e-9)
+    assert tau == pytest.approx(12e-9, rel=0.01)
+    assert slope == pytest.approx(25e-3 / 12e-9, rel=0.05)
+
+
+def test_noise_fit_recovers_white_and_flicker():
+    f = np.logspace(np.log10(8), 7, 60)
+    white, flicker, worst = extract.fit_noise(f, 1e-16 + 2e-13 / f)
+    assert (white, flicker) == pytest.approx((1e-16, 2e-13), rel=1e-6)
+    assert worst < 1e-9
+
+
+def test_noise_fit_refuses_a_spectrum_without_points():
+    with pytest.raises(extract.BadExtraction):
+        extract.fit_noise(np.array([1e7, 2e7]), np.array([1e-16, 1e-16]))
+
+
+def test_bisection_keeps_the_threshold_inside_the_bracket():
+    for order in (1, -1):
+        bracket = extract.Bracket(0.0)
+        for level, high in [(0.0, True), (-4e-3, False), (-2e-3, True), (-3e-3, False)][::order]:
+            bracket.update(level, high)
+        assert bracket.found()
+        assert (bracket.low, bracket.high, bracket.value()) == (-3e-3, -2e-3, -2.5e-3)
+
+
+def test_bisection_searches_out_then_halves():
+    for threshold, runs in ((-0.4e-3, 2), (7.3e-3, 7)):
+        bracket = extract.Bracket(0.0)
+        levels = []
+        while not bracket.found():
+            level = bracket.next_level()
+            levels.append(level)
+            bracket.update(level, level > threshold)
+        assert bracket.low < threshold < bracket.high
+        assert len(levels) == runs <= extract.THRESHOLD_RUNS
+    assert levels[:5] == pytest.approx([0.0, 1e-3, 3e-3, 6e-3, 10e-3])
+
+
+def test_phase_sources_without_a_shift_are_the_settle_bench_phases():
+    lines = {line.split()[1]: line for line in extract.phase_sources(0.0).split("\n")}
+    assert "pulse(0 {vdd} 4.962812e-07 1e-09 1e-09 4.712813e-07" in lines["p2s"]
+    assert "pulse({vdd} 0 4.962812e-07 1e-09 1e-09 4.712813e-07" in lines["p2bs"]
+    # moved to 100 ns before the end of phase 2, PH2 starts high and PH1 low
+    shifted = {line.split()[1]: line for line in extract.phase_sources(extract.SHIFT).split("\n")}
+    assert "pulse({vdd} 0 9.200000e-08" in shifted["p2s"]
+    assert "pulse(0 {vdd} 1.050000e-07" in shifted["p1s"]
+
+
+def test_decisions_fall_in_phase_1():
+    for clock, decision in enumerate(extract.decision_times(4)):
+        rise, fall = extract.phase2_window(clock)
+        assert decision < rise < fall
+
+
+def test_garbled_or_cut_ngspice_output_fails():
+    with pytest.raises(extract.BadExtraction, match="not a number"):
+        extract.table(CASES / "model_noise_garbled.txt", "frequency")
+    with pytest.raises(extract.BadExtraction, match="columns"):
+        extract.table(CASES / "model_charges_cut.txt")
+    with pytest.raises(extract.BadExtraction, match="missing"):
+        extract.table(CASES / "no_such_file.txt")
+
+
+def test_a_missing_printed_figure_fails():
+    with pytest.raises(extract.BadExtraction, match="lacks"):
+        extract.printed("psrr_db = 100\n", ("psrr_db", "gain1_db"), "log")
+    with pytest.raises(extract.BadExtraction, match="not a number"):
+        extract.printed("gain1_db = abc\n", ("gain1_db",), "log")
+
+
+def test_parameter_file_reads_back():
+    parameters = load(CASES / "model_parameters.json")
+    assert parameters.loop.gain1 == 0.997
+    assert len(parameters.loop.thresholds) == 8
+
+
+@pytest.mark.parametrize("name", ["no_such_parameters.json", "model_parameters_garbled.json",
+                                  "model_parameters_short.json", "model_parameters_nan.json"])
+def test_missing_or_garbled_parameter_file_fails(name):
+    with pytest.raises(BadParameters):
+        load(CASES / name)
+
+
+def test_bench_fails_loudly_on_a_bad_parameter_file(capsys):
+    assert bench.main(["--parameters", str(CASES / "model_parameters_garbled.json")]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+def test_bench_without_the_signoff_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert "environment" in capsys.readouterr().err

@@ -6,8 +6,8 @@ second-order, 9-level, fully differential switched-capacitor delta-sigma
 modulator: +-50 mV full scale, 1.024 MS/s, OSR 256, 66 dB SNDR in a 2 kHz band,
 on AVDD of 3.0 to 3.6 V from 0 to 105 C. The feedforward branches sum at the
 second integrator's input, scaled so that the NTF is exactly (1 - z^-1)^2, so
-no adder sits before the quantizer. A sinc3 decimator in SystemVerilog will
-turn the codes into 4 kS/s words.
+no adder sits before the quantizer. A sinc3 decimator in SystemVerilog
+(`rtl/decim.sv`, `doc/decimator.rst`) turns the codes into 4 kS/s words.
 
 ```
 VINP/VINN -Rin-+--[Cs]----> OTA1 (Ci1) --- y1 ---+--[Cy2d]--+
@@ -29,8 +29,10 @@ the CPU record, and `doc/failures/` a note on each design failure met so far.
 ## Results
 
 "Extracted" means the drawn first integrator from its layout (capacitance
-only) with the other cells' schematics; "schematic" means schematics only.
-Nothing here is from the model, which is not built yet.
+only) with the other cells' schematics; "schematic" means schematics only;
+"model" means the behavioural model (`model/`) with its parameters from the
+block benches at the same corner and seed. `doc/datasheet.md` gathers every
+row with its run and its curves.
 
 Block rows, each from `signoff sim signoff/modulator.toml BENCH` at the corner
 (this state of the circuit, except where a note says otherwise):
@@ -42,29 +44,53 @@ Block rows, each from `signoff sim signoff/modulator.toml BENCH` at the corner
 | ota1_cm_pm | >= 45 deg | 89.3 | 90.5 | 89.6 | 88.4 | loop1 | extracted | met |
 | ota2_pm | >= 60 deg | 94.3 | 94.0 | 91.3 | 95.8 | loop2 | extracted | met |
 | ota2_cm_pm | >= 45 deg | 111.6 | 113.3 | 110.3 | 111.2 | loop2 | extracted | met |
-| settling | <= 150 ns | 100.3 | 139.9 | 101.9 | 83.9 | settle | extracted | met |
+| settling | <= 150 ns | 100.9 | 134.2 | 119.4 | 78.1 | settle | extracted | met |
 | psrr, worst of 30 seeds | >= 60 dB | 115.6 | | | | psrr1 | extracted | met at tt |
 | startup, worst of four runs | <= 20 us | 0.8 | 1.2 | 1.0 | 0.5 | startup | schematic | met |
 | int2_direct (project) | -84 to -76 mV | -78.7 | -78.0 | -78.9 | -78.8 | int2 | schematic | met |
-| int2_step (project), worst | -42 to -38 mV | -40.0 | -40.1 | -39.9 | -38.7 | int2 | schematic | met |
+| int2_step (project), worst | -42 to -38 mV | -39.3 | -40.1 | -39.9 | -38.7 | int2 | schematic | met |
 | thresholds (project) | <= 5 mV | 0.55 | 1.98 | 0.76 | 1.61 | thresh | schematic | met |
 | tgate_ron (project) | <= 500 ohm | 204.6 | 387.4 | 275.9 | 141.8 | tgate | schematic | met |
 
 The loop, settle and psrr figures are on Magic's netlist of the drawn first
-integrator (capacitance only), which the sign-off simulates. The ss_cold and
-ff_cold threshold figures are from an earlier run of the same quantizer.
+integrator (capacitance only), which the sign-off simulates. The settle bench
+takes both OTA currents and VCMI from the bias cell. The ss_cold and ff_cold
+threshold figures, and the int2_step figures at ss_hot, ss_cold and ff_cold
+(the step of the first later clock), are from earlier runs of the same
+circuit.
 
-Whole-modulator rows (main_tt, main, swing, power, cmshift) have no figure on
-the drawn core yet. On it a part costs about 30 CPU-seconds a clock
-(`doc/failures/67-extracted-core-fingers.rst`), so the sign-off run holds none
-of the modulator and cmshift parts, and the runs of `make typ` and
-`make corners` started here were stopped unfinished after 70 to 95
-CPU-minutes a part. A 24-clock probe of the zero part at tt (8 clocks after the
-release) read 2.017 mW against the 2.0 mW power row
-(`doc/failures/68-power-over-limit.rst`) and a y1 peak of 1.5 mV. The preroll
-check (`make preroll`) has not run on the drawn core either. On the schematic
-first cut the three tt parts had read an error of 0.005 % FS, a 43.2 mV swing
-and 1.66 mW.
+Whole-modulator rows, from `make typ` at tt on the drawn core with its
+parallel fingers merged (`scripts/parts.py`, extracted):
+
+| Figure | Limit | zero | +0.8 FS | -0.8 FS |
+|---|---|---|---|---|
+| sinc2-weighted mean code | | +0.000167 | stopped at clock 178 | -0.800282 |
+| error after the zero measurement, % FS | <= 0.5 (main_tt) | | | 0.045 |
+| y1 peak, mV | <= 200 (swing) | 14.6 | 44.0 (to clock 178) | 49.0 |
+| AVDD power, mW | <= 2.0 (power) | 1.935 | 1.936 (to clock 178) | 1.935 |
+
+The +0.8 FS part stopped on a collapsed time step at clock 178 of 272
+(`doc/failures/77-step-collapse-drawn-core.rst`), so main_tt has no figure yet
+and stands in `signoff/pending` with power and swing, since the sign-off run
+holds no whole-modulator part for its cost. The power figure follows the trim
+of the bias cell's output sinks (`doc/failures/68-power-over-limit.rst`).
+`make corners`, `make mc` and `make preroll` have not finished on the drawn
+core.
+
+Model rows, from the model bench (`signoff sim signoff/modulator.toml model`,
+parameters from the extracted first integrator and the other cells'
+schematics, noise an estimate from .noise): sndr 69.9 dB at tt without
+mismatch and 69.7 dB at the worst of five seeds at ss_hot (>= 66 dB, met
+there); spur -133.9 dBFS at tt and -114.2 dBFS at the worst ss_hot seed
+(<= -64 dBFS). The sign-off run takes both over four corners and five seeds.
+The agreement with the transistors at tt, `make typ`'s -0.8 FS part against the
+model's run of the same 256 clocks, is 0.204 % FS against 0.2, and stands in
+`signoff/pending`.
+
+The decimator's rows are met: 0 mismatched words against the model's sinc3
+over 88 words, 0 unknown output bits after reset, 458.4 ns of setup slack and
+0.117 ns of hold slack at the worst of the slow and fast corners with a 5 %
+derate, and no routing violation (decim and flow, `signoff sim`).
 
 Cell figures, the plan's targets for the cells and not rows of the
 specification (noise1 and quant, schematic):
@@ -98,16 +124,19 @@ make test    # pytest of the measurement code, then the sign-off runs
 ```
 
 `make typ` prints the codes, the sinc2-weighted mean codes and the peak swings
-of both integrators. Its three parts run side by side, one
-core each; on the drawn core each costs about 30 CPU-seconds a clock, over two
-CPU-hours for its 272 clocks, so `make typ` takes hours rather than minutes and
-has not finished here (CPU record in `doc/design_review.rst`). `.ci/run` installs what
+of both integrators. Its three parts run side by side, one core each; here it
+took 68 minutes of wall time (10,483 CPU-seconds) with all 8 cores busy, so it
+takes an hour rather than minutes (CPU record in `doc/design_review.rst`). `.ci/run` installs what
 the checks use and calls `make test`; in a clean clone with an empty HOME it
 took 2,053 s of wall time on 8 cores (commit 4634bbd): the modulator sign-off
 ended SIGNOFF OPEN, every open item on `signoff/pending`, and the drawn first
 integrator's SIGNOFF PASS.
 
-Longer runs, outside CI: `make corners` (the modulator bench at the four
+`make decim` and `make flow` run the decimator's bench and its stock
+OpenROAD flow by hand; `make model CORNER=ss_hot AMP=-6 RIPPLE=20m` runs the
+model bench at one corner and prints its figures and where each parameter
+came from, `make datasheet` draws the datasheet's curves from it, and
+`make agree` runs the model against the transistors at tt. Longer runs, outside CI: `make corners` (the modulator bench at the four
 corners, three parts each), `make mc` (cmshift at tt over the sign-off's five
 mismatch seeds), `make preroll` (a run from the operating point against one
 after the RST preroll, at ss_cold and ff_cold), `make core` (the drawn first

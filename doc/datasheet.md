@@ -1,0 +1,96 @@
+# ouro-shunt datasheet
+
+ouro-shunt is a supply-current monitor for an accelerator die on IHP SG13G2. It digitizes the
+voltage across an on-die shunt in the 1.2 V core rail with a second-order, 9-level, fully
+differential switched-capacitor delta-sigma modulator (+-50 mV full scale, 1.024 MS/s, OSR 256),
+and a sinc3 decimator turns its thermometer code into 28-bit words at 4 kS/s. The modulator runs
+from AVDD, the decimator and the logic interface from DVDD (the core rail).
+
+Each figure below names the run that made it and whether it comes from the model, the schematic
+or the extracted layout of the drawn first integrator ("extracted": its layout, capacitance only,
+with the other cells' schematics).
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VINP, VINN | in | 1.08 to 1.32 V common mode | shunt sense lines, +-50 mV differential full scale |
+| VREFP, VREFN | in | 1.2 V common mode | reference, VREFP - VREFN = 50 mV |
+| CLK | in | DVDD | 1.024 MHz, 50 % duty |
+| RST | in | DVDD | high clears both integrators; released on a rise of CLK |
+| D[8:1] | out | DVDD | thermometer code, valid from 30 ns after the fall of CLK to the next fall |
+| AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply |
+| DVDD | supply | 1.08 to 1.32 V | level of CLK, RST and D |
+
+The decimator (`rtl/decim.sv`) takes clk, rst_n (asynchronous, active low) and d[8:1] and gives
+word[27:0] with a one-clock valid strobe every 256 clocks. A steady count k gives k x 2^24.
+
+## Operating range
+
+AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V, 0 to 105 C. The corners of the specification are tt
+(3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C), with the
+resistor and capacitor corners that go with them.
+
+## Performance
+
+| Row | Limit | Figure | Where | Run | From |
+|---|---|---|---|---|---|
+| sndr, -6 dBFS at 1.9375 kHz, 2 kHz band | >= 66 dB | 69.7 dB worst (69.7 to 69.8 over five seeds) | ss_hot | model bench, `signoff sim ... model --corner ss_hot --samples 5` | model, noise estimated from .noise |
+| sndr | | 69.9 dB | tt, no mismatch | model bench, `signoff sim ... model --corner tt` | model |
+| spur, 20 mV 1 kHz ripple on AVDD | <= -64 dBFS | -114.2 dBFS worst (-124.0 to -114.2) | ss_hot, five seeds | model bench | model |
+| main_tt, error after the zero run | <= 0.5 % FS | 0.045 % FS at -0.8 FS; the +0.8 FS part stopped at clock 178 | tt | `make typ` | extracted |
+| offset (stretch) | | 0.017 % FS | tt | `make typ`, zero part | extracted |
+| swing, y1 peak | <= 200 mV | 49.0 mV | tt | `make typ` | extracted |
+| power at 3.3 V | <= 2.0 mW | 1.935 mW | tt | `make typ`, each part | extracted |
+| agreement, model against transistors | <= 0.2 % FS | 0.204 % FS (missed) | tt | `make typ`'s -0.8 FS part against the model at tt | model and extracted |
+| settling to 0.1 % | <= 150 ns | 100.9, 134.2, 119.4, 78.1 ns | tt, ss_hot, ss_cold, ff_cold | settle, `signoff sim` | extracted |
+| ota1_pm | >= 60 deg | 83.9 to 87.6 deg | four corners | loop1 | extracted |
+| ota1_cm_pm | >= 45 deg | 88.4 to 90.5 deg | four corners | loop1 | extracted |
+| ota2_pm | >= 60 deg | 91.3 to 95.8 deg | four corners | loop2 | extracted |
+| ota2_cm_pm | >= 45 deg | 110.3 to 113.3 deg | four corners | loop2 | extracted |
+| psrr, worst of 30 seeds | >= 60 dB | 115.6 dB | tt | psrr1 | extracted |
+| startup | <= 20 us | 0.5 to 1.2 us | four corners | startup | schematic |
+| decim_bench | 0 words | 0 of 88 words | | decim | RTL in Icarus |
+| decim_reset | 0 bits | 0 | | decim | RTL in Icarus |
+| decim_setup | >= 0 ns | 458.4 ns | slow and fast, 5 % derate | flow | stock OpenROAD flow, routed |
+| decim_hold | >= 0 ns | 0.117 ns | slow and fast, 5 % derate | flow | stock OpenROAD flow, routed |
+| decim_route | 0 | 0 | | flow | stock OpenROAD flow |
+
+The block rows of the project (int2_direct, int2_step, thresholds, tgate_ron, ota1_pm1) are in
+the README's results table. The rows and corners that have no figure yet (main and swing at
+ss_hot, ss_cold and ff_cold, cmshift over its seeds, agreement at the other corners, the
+preroll check) are listed with their reasons in `signoff/pending`. At ss_hot the zero part of
+`make corners` read 1.802 mW and a 19.8 mV y1 peak, and its +0.8 FS part stopped at clock 261
+on the same collapsed time step as at tt.
+
+Stretch rows: sndr_stretch (72 dB) is missed at 69.7 dB at ss_hot, and spur_stretch (-74 dBFS)
+is met at -114.2 dBFS (model bench, ss_hot, five seeds).
+
+## Power
+
+At tt and 3.3 V the modulator draws 615 uA before the bias trim and about 587 uA after it
+(1.935 mW, `make typ`). Of the 615 uA, the first integrator took 431 uA, the second 77 uA, the
+quantizer 40 uA, the clock generator 38 uA and the bias cell 29 uA (a 24-clock probe with a
+0 V source in each block's AVDD line).
+
+## Curves
+
+The model's spectrum at -6 dBFS at the worst corner and seed of the sndr row (ss_hot, sample 3):
+
+![model spectrum](model_spectrum.png)
+
+SNDR against input level, same parameters (model):
+
+![SNDR against level](model_sndr_level.png)
+
+DC transfer error after the zero measurement, from the transistor parts that finished:
+
+![DC error](dc_error.png)
+
+The drawn first integrator (686 um by 344 um):
+
+![first integrator layout](int1_layout.png)
+
+`make model CORNER=... AMP=... RIPPLE=...` runs the model bench at one corner, and
+`make datasheet CORNER=...` draws the curves from its parameters and the modulator runs that
+exist. The curves above were drawn from the ss_hot parameters of sample 3 of the model bench.
