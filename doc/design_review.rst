@@ -96,9 +96,12 @@ Findings on the plan
      - serious
      - At ss_cold and ff_cold, a run started from the operating point
        against one with the RST preroll, within 0.02 % FS.
-     - Open. RST does all of the above in the schematics, but the four
-       parts of ``make preroll`` have not run on the drawn core, so there
-       is no figure yet (``signoff/pending``).
+     - Missed at ss_cold: from the operating point the +0.4 FS run read
+       +0.397317 against +0.400285 after the RST preroll, 0.297 % FS apart
+       (``make preroll`` at ss_cold, drawn core, fingers merged), so the
+       preroll is needed and the state that the operating point leaves is
+       not the reset state. The ff_cold pair has not run
+       (``signoff/pending``).
    * - 7
      - Taking the offset as the mean of the +-0.8 FS runs cancels a bow: with
        a x^2 and a = 0.01 the figure reads 0.00 % where a zero run shows

@@ -74,8 +74,11 @@ The +0.8 FS part stopped on a collapsed time step at clock 178 of 272
 and stands in `signoff/pending` with power and swing, since the sign-off run
 holds no whole-modulator part for its cost. The power figure follows the trim
 of the bias cell's output sinks (`doc/failures/68-power-over-limit.rst`).
-`make corners`, `make mc` and `make preroll` have not finished on the drawn
-core.
+At ss_hot (`make corners`, extracted) the zero and -0.8 FS parts read an
+offset of 0.014 % FS, an error of 0.013 % FS, 1.802 mW and a 49.1 mV y1 peak,
+and the +0.8 FS part stopped at clock 261 the same way. `make preroll` at
+ss_cold missed its 0.02 % FS by reading 0.297 % FS. `make mc` and the other
+corners have not run on the drawn core.
 
 Model rows, from the model bench (`signoff sim signoff/modulator.toml model`,
 parameters from the extracted first integrator and the other cells'

@@ -59,9 +59,11 @@ resistor and capacitor corners that go with them.
 The block rows of the project (int2_direct, int2_step, thresholds, tgate_ron, ota1_pm1) are in
 the README's results table. The rows and corners that have no figure yet (main and swing at
 ss_hot, ss_cold and ff_cold, cmshift over its seeds, agreement at the other corners, the
-preroll check) are listed with their reasons in `signoff/pending`. At ss_hot the zero part of
-`make corners` read 1.802 mW and a 19.8 mV y1 peak, and its +0.8 FS part stopped at clock 261
-on the same collapsed time step as at tt.
+preroll check) are listed with their reasons in `signoff/pending`. At ss_hot (`make corners`,
+extracted) the zero part read an offset of 0.014 % FS, 1.802 mW and a 19.8 mV y1 peak, the
+-0.8 FS part an error of 0.013 % FS and a 49.1 mV y1 peak, and the +0.8 FS part stopped at
+clock 261 on the same collapsed time step as at tt. The preroll check at ss_cold missed:
+0.297 % FS between a run from the operating point and one after the RST preroll, against 0.02.
 
 Stretch rows: sndr_stretch (72 dB) is missed at 69.7 dB at ss_hot, and spur_stretch (-74 dBFS)
 is met at -114.2 dBFS (model bench, ss_hot, five seeds).
