@@ -11,7 +11,7 @@ CORES ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists typ corners mc preroll agree test pytest signoff clean core picture decim flow model datasheet
+.PHONY: all netlists typ corners mc preroll agree test pytest signoff clean core picture decim flow model datasheet spectrum
 
 all: netlists $(NOISE)
 
@@ -73,6 +73,14 @@ decim:
 
 flow:
 	$(PYTHON) flow/run.py
+
+# the long model spectra: the model bench at the four corners over the sign-off's five seeds, then
+# SNDR against level and the supply spur at each, and the worst corner and seed (a failed run is
+# listed by signoff and left out of the sweep, so the sweep runs on what finished)
+spectrum: all core
+	-signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold --samples 5 -j $(CORES) --out $(SIM).spectrum
+	$(PYTHON) scripts/spectra.py $(SIM).spectrum/spec/model > $(SIM).spectrum/spectra.txt; \
+	    status=$$?; cat $(SIM).spectrum/spectra.txt; exit $$status
 
 # datasheet plots from a model bench's parameters (make model first) and the modulator runs that exist
 PARAMETERS ?= build/signoff/model.$(CORNER)/spec/model/$(CORNER)/parameters.json

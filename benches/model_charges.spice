@@ -1,9 +1,9 @@
 * Model parameters: charge packets through the first integrator, its switches, DAC drivers and loads
-* The model bench writes the phases and the DAC code lines (q1..q8, qb1..qb8) ahead of this deck,
-* and the stop time. The run starts 100 ns before the end of a phase 2 with both integrators in
-* reset and DAC code 4, so that the DAC units' bottom plates sit at the references' levels from
-* the operating point on. RST is released early in that phase 2, and a chosen code is then
-* clocked into each phase 2.
+* The model bench writes the phases, the DAC code lines (q1..q8, qb1..qb8) and a time grid
+* ahead of this deck, and the stop time. The run starts 100 ns before the end of a phase 2 with
+* both integrators in reset and DAC code 4, so that the DAC units' bottom plates sit at the
+* references' levels from the operating point on. RST is released early in that phase 2, and a
+* chosen code is then clocked into each phase 2.
 
 * first integrator, bias cell, second integrator and quantizer, in the same order in every model
 * deck, so that a mismatch seed draws these devices alike in each of them

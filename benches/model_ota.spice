@@ -7,6 +7,8 @@ vhi hi 0 {vdd}
 xbias vcmi ib1 ib2 avdd 0 bias
 xdcm vcmi 0 cap_cmim w=81.6u l=81.6u
 .nodeset v(xbias.nb)=1.0 v(xbias.pb)={vdd-1.3} v(vcmi)={4*vdd/11} v(ib1)={vdd-1.3} v(ib2)={vdd-1.3}
+* the open-loop outputs start at their common-mode targets, or the operating point fails at some seeds
+.nodeset v(o1p)={4*vdd/11} v(o1n)={4*vdd/11} v(o2p)={vdd/2} v(o2n)={vdd/2}
 
 * OTA1 as in the noise1 bench, differential input source, DC from the outputs through huge inductors
 vd1 vd1 0 dc 0 ac 1

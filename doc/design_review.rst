@@ -36,6 +36,11 @@ Findings on the plan
        Cy2s wired straight it does not
        (tests/test_model.py, the first two cases); the model bench reads
        direct2 = 1.974 and integral2 = 0.980 from the transistors at tt.
+       The circuit fault of the sign-off, tests/faults/cy2s_straight.patch,
+       wires Cy2s straight in the second integrator's netlist: in a patched
+       copy the model bench read integral2 = -0.989 from the transistors and
+       sndr -19.2 dB at tt without mismatch (``signoff sim ... model
+       --corner tt --samples 0``), so the sndr row fails with it.
    * - 2
      - Cs and the DAC step from VCMI to the virtual ground each cycle, so an
        error at OTA1's input reaches the input doubled; at a 60 dB PSRR a
@@ -46,9 +51,10 @@ Findings on the plan
      - A model test (1 mV of OTA1 offset moves the mean code by 4.0 % FS)
        and the spur row at the worst psrr1 seed.
      - Model test met: 1 mV of OTA1 offset moves the sinc2 mean by
-       4.0 % FS (tests/test_model.py). The spur row reads -133.9 dBFS at
-       tt without mismatch (model bench, ``signoff sim`` at tt, OTA1 PSRR
-       148 dB there); over its corners and seeds it runs in the sign-off.
+       4.0 % FS (tests/test_model.py). The spur row is met at -115.3 dBFS
+       at the worst of four corners and five seeds (ss_hot, sample 1; model
+       bench, ``signoff sim ... model --corner C --samples 5`` at each
+       corner), with OTA1's PSRR through the bias cell at each seed.
    * - 3
      - At 60 deg the pole pair needs 8.35 tau, and at ss_hot the load is
        8.2 pF, so an OTA that meets every block budget settles in about
@@ -100,8 +106,13 @@ Findings on the plan
        +0.397317 against +0.400285 after the RST preroll, 0.297 % FS apart
        (``make preroll`` at ss_cold, drawn core, fingers merged), so the
        preroll is needed and the state that the operating point leaves is
-       not the reset state. The ff_cold pair has not run
-       (``signoff/pending``).
+       not the reset state. Met at ff_cold: +0.400330 against +0.400375,
+       0.0045 % FS (the preroll bench, ``signoff sim ... preroll --corner
+       ff_cold``, drawn core, fingers merged). The cause found so far: in
+       reset each OTA drives its outputs against the switches that hold them
+       at VCMI, which pulls VCMI down (0.91 V against 1.20 V at tt in the
+       model's charges deck), and VCMI recovers over tens of clocks after the
+       release (failure note 71). Stays pending (preroll_check).
    * - 7
      - Taking the offset as the mean of the +-0.8 FS runs cancels a bow: with
        a x^2 and a = 0.01 the figure reads 0.00 % where a zero run shows
@@ -123,10 +134,10 @@ Findings on the plan
      - OTA1 half met: 1.423 uV rms at ss_hot and 1.152 uV rms at ss_cold
        against 1.5 uV (noise1, ``signoff sim`` at each corner, schematic). Model
        half: a known white density at OTA1's input gives its in-band power
-       within 10 % (tests/test_model.py), and the sndr row reads 69.9 dB
-       at tt without mismatch (model bench, ``signoff sim`` at tt, noise an
-       estimate from .noise); over its corners and seeds it runs in the
-       sign-off.
+       within 10 % (tests/test_model.py), and the sndr row is met at
+       69.60 dB at the worst of four corners and five seeds (ss_hot,
+       sample 3; model bench, ``signoff sim ... model --corner C --samples
+       5`` at each corner, noise an estimate from .noise).
    * - 9
      - In phase 1 the feedback factor is about 0.9 and the load 3.4 pF, so a
        second pole placed for 70 deg in phase 2 leaves about 36 deg.
@@ -229,11 +240,11 @@ that cover them:
    * - R6
      - Phase wire loads counted twice; OTA1's sinks below its tail;
        phase-1 beta about 0.6; the decks behind the README's whole-modulator
-       figures not in the repository; blocks.rst out of date.
+       figures not in the repository; "Blocks and ports" out of date.
      - Each wire load in one place (the phase loads at the modulator level,
        the first integrator's from its extraction); sinks at least the tail
        in both OTAs; the modulator bench itself makes the figures
-       (scripts/parts.py); blocks.rst mended.
+       (scripts/parts.py); "Blocks and ports" mended.
      - moderate
      - The clkgen bench with the real phase loads; the preroll check at
        ss_cold and ff_cold.

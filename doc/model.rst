@@ -108,16 +108,26 @@ fit of the u1 steps carries the change of the common mode as a fourth term
 
 The thresholds come from a search over runs of the model_thresh deck. Each
 run decides comparator 1 to 8 in clocks 1 to 8 after a decision far below
-them all, so that each follows a code about one below. A comparator is first
-tried at the ladder's value (scaled with AVDD), then 1, 3, 6 and 10 mV out on
-the side its decisions point to, and then bisected, each level aimed with the
-offset of y2 read in the run before. The runs stop when every threshold lies
-in a bracket of 1.2 mV (at most 0.6 mV from its middle), at most eight runs;
-a comparator that decided one way at every level fails the bench.
+them all, so that each follows a code about one below. Levels are aimed
+through Cx2 with the second integrator's branch gain from the charges fit
+(direct2/2) and with each clock's offset of y2 read in the run before. The
+first run aims at the ladder's values (scaled with AVDD) without offsets:
+OTA2's offset, multiplied by about 17 through the second integrator, moves y2
+by tens of millivolts at a mismatch seed, and y2 drifts from clock to clock,
+so that run mainly reads the offsets. Every decision counts at the level y2
+really had. A comparator is then tried at the ladder's value, 2, 6, 14, 30
+and 62 mV out on the side its decisions point to, and bisected. The runs stop
+when every threshold lies in a bracket of 1.2 mV (at most 0.6 mV from its
+middle), or after nine search runs, when a threshold far from the ladder's
+value is left in a wider bracket, whose width the bench prints
+(threshold_bracket_mv). A comparator that decided one way at every level
+fails the bench.
 
 A transient whose step collapses at a phase edge ("timestep too small") is run
 again with trtol 3, then with maxord 1, and the bench prints how many reruns
-it took.
+it took. Later decks of the same kind in that bench run start with the options
+that the collapsed one needed: at tt about half of the thresholds runs
+collapsed once at the default trtol, and each such start cost part of a run.
 
 Spectrum and figures
 --------------------
@@ -135,6 +145,15 @@ scales the thresholds. A line is the power in the three bins about a bin,
 for every bin whose three bins stay clear of DC and of the tone's lobe, and
 the spur is the largest in-band line, in dBFS (a full-scale sine being 0
 dBFS). ``ripple_line_dbfs`` is the line at the ripple's own bin.
+
+``make spectrum`` runs the model bench at the four corners over the sign-off's
+five seeds, then ``scripts/spectra.py`` sweeps each run's parameters: the
+SNDR at every 6 dB of input from -66 to 0 dBFS, its peak, and the spur, and
+it names the worst corner and seed (the lowest SNDR at -6 dBFS, then the
+highest spur), whose parameters ``make datasheet`` draws. Its tests
+(``tests/test_spectra.py``) check that 60 dB less input reads 60 dB less
+SNDR within 3 dB, that the worst pick is the same in either order, and that
+a missing run folder or a garbled parameter file fails.
 
 Tests
 -----

@@ -24,12 +24,13 @@ HALF = PERIOD / 2
 EDGE = 1e-9
 Y2_SCALE = 4 * VREF
 LEVELS = loop.LEVELS
+DECISION = HALF - 5e-9
 
 # charges deck: t = 0 lies 100 ns before the end of a phase 2, and each code is set 1 ns after
 # its clock's decision, as the latches set it
 SHIFT = PERIOD - 100e-9
 CODES = (2, 8, 0, 6, 4)
-CODE_TIME = HALF - 5e-9 + PERIOD - SHIFT + 1e-9
+CODE_TIME = DECISION + PERIOD - SHIFT + 1e-9
 READ_BEFORE = 3e-9
 
 # options that carry a transient past a timestep collapse at a phase edge, tried in turn
@@ -51,13 +52,13 @@ PHASES = {
     "p2dbs": (HALF + 11e-9, PERIOD - 5e-9, True),
     "dacens": (HALF + 11e-9, PERIOD - 5e-9, False),
 }
-DECISION = HALF - 5e-9
 
-# thresholds deck: runs until every threshold lies in a bracket of THRESHOLD_WIDTH, searching
-# out from the ladder's value in steps that grow by THRESHOLD_STEP (1, 3, 6, 10 .. mV out)
+# thresholds deck: a first run at the ladder's values reads y2's offset at each clock, then runs
+# until every threshold lies in a bracket of THRESHOLD_WIDTH, at most THRESHOLD_RUNS, searching
+# out from the ladder's value in steps that double from THRESHOLD_STEP (2, 6, 14, 30 and 62 mV out)
 THRESHOLD_WIDTH = 1.2e-3
-THRESHOLD_STEP = 1e-3
-THRESHOLD_RUNS = 8
+THRESHOLD_STEP = 2e-3
+THRESHOLD_RUNS = 9
 THRESHOLD_SETTLE = 50e-9
 THRESHOLD_LATCH = 30e-9
 NOMINAL_THRESHOLDS = -0.175 + 0.05 * np.arange(LEVELS)
@@ -83,6 +84,8 @@ class Setup:
     jobs: int = 1
     cost: dict = field(default_factory=dict)
     reruns: int = 0
+    # the fallback options that each kind of deck (thresh, charges ..) needed in this bench run
+    fallbacks: dict = field(default_factory=dict)
 
 
 # netlist
@@ -155,22 +158,28 @@ def write_deck(setup, name, title, body, before="", params=None):
 def run_deck(setup, folder):
     """Run one deck with a single-thread ngspice, and return its log once it is known to be clean.
 
-    A transient whose step collapses at a phase edge is run again with the next of FALLBACKS.
+    A transient whose step collapses at a phase edge is run again with the next of FALLBACKS,
+    and later decks of the same kind in this bench run start with the options it needed.
     """
     environment = os.environ | {"ROOT": str(ROOT), "OMP_NUM_THREADS": "1"}
     log = folder / "run.log"
+    deck = folder / "run.sp"
+    kind = folder.name.rstrip("0123456789")
+    for option in setup.fallbacks.get(kind, ()):
+        if option not in deck.read_text():
+            deck.write_text(deck.read_text().replace("\n.end\n", f"\n.option {option}\n.end\n"))
     with open(log, "w") as output:
         code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, env=environment).returncode
     text = log.read_text(errors="replace")
     found = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
     setup.cost[folder.name] = setup.cost.get(folder.name, 0.0) + (float(found.group(1)) if found else 0.0)
-    deck = folder / "run.sp"
     unused = [option for option in FALLBACKS if option not in deck.read_text()]
     if "timestep too small" in text.lower() and unused:
         log.rename(folder / f"collapsed{setup.reruns + 1}.log")
         deck.write_text(deck.read_text().replace("\n.end\n", f"\n.option {unused[0]}\n.end\n"))
         setup.reruns += 1
+        setup.fallbacks[kind] = [option for option in FALLBACKS if option in deck.read_text()]
         return run_deck(setup, folder)
     if code != 0:
         raise BadExtraction(f"ngspice exited with {code}; see {log}")
@@ -445,6 +454,7 @@ class Bracket:
     low: float = -math.inf
     high: float = math.inf
     step: float = THRESHOLD_STEP
+    started: bool = False
 
     def update(self, level, decided_high):
         """A decision at y2 = level: high means the threshold lies below the level."""
@@ -457,13 +467,18 @@ class Bracket:
         return self.high - self.low <= width
 
     def next_level(self):
-        """The middle once both sides are known; until then the start, then steps out that grow."""
+        """The middle once both sides are known; until then the start, then steps out that double.
+
+        A side seen only beyond the start (a level that missed its aim) sends the search back to
+        the start before it steps out.
+        """
         if math.isfinite(self.low) and math.isfinite(self.high):
             return (self.low + self.high) / 2
-        if not math.isfinite(self.low) and not math.isfinite(self.high):
+        if not self.started and self.low < self.start < self.high:
+            self.started = True
             return self.start
         level = self.high - self.step if math.isfinite(self.high) else self.low + self.step
-        self.step += THRESHOLD_STEP
+        self.step *= 2
         return level
 
     def value(self):
@@ -486,42 +501,57 @@ def sense_lines(commands):
     return f"vsp sp 0 pwl({' '.join(points_p)})\nvsn sn 0 pwl({' '.join(points_n)})"
 
 
-def thresholds(setup):
+def threshold_run(setup, name, commands, stop):
+    """One run of the thresholds deck: y2 (y2n - y2p) read before each decision, and the decided bits."""
+    times = np.arange(len(commands)) * PERIOD + DECISION
+    folder = write_deck(setup, name, f"model bench: quantizer thresholds, {name}", "model_thresh.spice",
+                        "\n".join(["* phases and sense lines of this run", phase_sources(0.0), sense_lines(commands)]),
+                        {"stop": stop})
+    run_deck(setup, folder)
+    where = folder / "thresh.txt"
+    data = table(where)
+    y2 = at(data, "v(y2n)", times - READ_BEFORE, where) - at(data, "v(y2p)", times - READ_BEFORE, where)
+    bits = []
+    for index in range(1, len(commands)):
+        bit = at(data, f"v(q{index})", times[index:index + 1] + THRESHOLD_LATCH, where)[0]
+        if abs(bit - setup.vdd / 2) < 0.3 * setup.vdd:
+            raise BadExtraction(f"{where}: q{index} is at no logic level after its decision")
+        bits.append(bit > setup.vdd / 2)
+    return y2, bits
+
+
+def thresholds(setup, gain=1.0):
     """Each comparator's threshold at y2 (V), by bisection over runs with one decision per comparator in each.
 
     Clock 0 decides far below every threshold; clock i then decides comparator i, after a code
-    about one below. Each level is aimed with the offset of y2 against 4 (vinp - vinn) read in
-    the run before. The deck's time origin is the start of a clock, as in the settle bench.
+    about one below. Levels are aimed through Cx2 with the second integrator's branch gain
+    (gain, 1 when ideal) and each clock's offset of y2 read in the run before; the first run
+    aims at the ladder's values without offsets, since y2's offset after reset (OTA2's offset
+    times the second integrator's 1/beta) and its drift from clock to clock are not known yet.
+    Every run's decisions count, at the levels y2 really had. The deck's time origin is the
+    start of a clock, as in the settle bench.
     """
     scale = setup.vdd / 3.3
     brackets = [Bracket(value) for value in scale * NOMINAL_THRESHOLDS]
+    far = -scale * 0.25
     offsets = np.zeros(LEVELS + 1)
-    times = np.arange(LEVELS + 1) * PERIOD + DECISION
-    stop = times[-1] + THRESHOLD_LATCH + 10e-9
-    for step in range(THRESHOLD_RUNS):
-        levels = np.concatenate([[-scale * 0.25], [bracket.next_level() for bracket in brackets]])
-        commands = (levels - offsets) / 4
-        folder = write_deck(setup, f"thresh{step + 1}", f"model bench: quantizer thresholds, run {step + 1}",
-                            "model_thresh.spice",
-                            "\n".join(["* phases and sense lines of this run", phase_sources(0.0), sense_lines(commands)]),
-                            {"stop": stop})
-        run_deck(setup, folder)
-        where = folder / "thresh.txt"
-        data = table(where)
-        y2 = at(data, "v(y2n)", times - READ_BEFORE, where) - at(data, "v(y2p)", times - READ_BEFORE, where)
-        offsets = y2 - 4 * commands
-        for index, bracket in enumerate(brackets):
-            bit = at(data, f"v(q{index + 1})", times[index + 1:index + 2] + THRESHOLD_LATCH, where)[0]
-            if abs(bit - setup.vdd / 2) < 0.3 * setup.vdd:
-                raise BadExtraction(f"{where}: q{index + 1} is at no logic level after its decision")
-            bracket.update(y2[index + 1], bit > setup.vdd / 2)
-        if all(bracket.found() for bracket in brackets):
+    stop = LEVELS * PERIOD + DECISION + THRESHOLD_LATCH + 10e-9
+    for step in range(THRESHOLD_RUNS + 1):
+        levels = np.concatenate([[far], [bracket.next_level() for bracket in brackets]])
+        commands = (levels - offsets) / (4 * gain)
+        y2, bits = threshold_run(setup, f"thresh{step}", commands, stop)
+        offsets = y2 - 4 * gain * commands
+        for bracket, level, bit in zip(brackets, y2[1:], bits):
+            bracket.update(level, bit)
+        if step > 0 and all(bracket.found() for bracket in brackets):
             break
     widths = np.array([bracket.high - bracket.low for bracket in brackets])
     if not np.all(np.isfinite(widths)):
-        lost = [str(index + 1) for index, width in enumerate(widths) if not np.isfinite(width)]
-        raise BadExtraction(f"comparators {', '.join(lost)} decided one way at every level tried, "
-                            f"out to {1e3 * THRESHOLD_STEP * (THRESHOLD_RUNS - 1) * THRESHOLD_RUNS / 2:.0f} mV from the ladder's value")
+        lost = [index for index, width in enumerate(widths) if not np.isfinite(width)]
+        reach = min(abs(brackets[index].value() - brackets[index].start) for index in lost)
+        raise BadExtraction(f"comparators {', '.join(str(index + 1) for index in lost)} decided one way at "
+                            f"every level tried in {step + 1} runs, out to at least {1e3 * reach:.0f} mV "
+                            "from the ladder's value")
     return np.array([bracket.value() for bracket in brackets]), widths, step + 1
 
 
@@ -537,15 +567,15 @@ def measure(folder, header, netlist, vdd, vcore, temperature=27.0, jobs=1):
     capacitors(int1)
     setup.folder.mkdir(parents=True, exist_ok=True)
 
-    with ThreadPoolExecutor(max_workers=max(1, setup.jobs)) as pool:
-        psrr_run = pool.submit(psrr, setup, int1)
-        ota_run = pool.submit(ota, setup)
-        psrr_figures = psrr_run.result()
-        charge_run = pool.submit(charges, setup, psrr_figures["dac_units"])
-        threshold_run = pool.submit(thresholds, setup)
-        ota_figures = ota_run.result()
-        charge_figures = charge_run.result()
-        threshold_volts, widths, runs = threshold_run.result()
+    # the charges fit needs the DAC units, and the thresholds aim with the second integrator's
+    # gain; OTA1's noise and OTA2's gain run beside them when a second job is allowed
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        ota_run = pool.submit(ota, setup) if setup.jobs > 1 else None
+        psrr_figures = psrr(setup, int1)
+        charge_figures = charges(setup, psrr_figures["dac_units"])
+        aim = charge_figures["direct2"] / 2
+        threshold_volts, widths, runs = thresholds(setup, aim if 0.5 <= aim <= 1.5 else 1.0)
+        ota_figures = ota_run.result() if ota_run else ota(setup)
 
     gain1 = 10 ** (psrr_figures["gain1_db"] / 20)
     gain2 = 10 ** (ota_figures["gain2_db"] / 20)
@@ -553,7 +583,7 @@ def measure(folder, header, netlist, vdd, vcore, temperature=27.0, jobs=1):
     loop_parameters = loop.LoopParameters(
         leak1=1 - switched / gain1,
         gain1=charge_figures["gain1"], cubic1=charge_figures["cubic1"], offset1=charge_figures["offset1"],
-        leak2=1 - 4 * charge_figures["integral2"] / gain2,
+        leak2=1 - 4 * abs(charge_figures["integral2"]) / gain2,
         direct2=charge_figures["direct2"], integral2=charge_figures["integral2"],
         thresholds=threshold_volts / Y2_SCALE, dac_units=psrr_figures["dac_units"],
         input_gain=psrr_figures["input_gain"])
@@ -562,12 +592,12 @@ def measure(folder, header, netlist, vdd, vcore, temperature=27.0, jobs=1):
         "direct2 integral2": "charges: y2 read 3 ns before each decision against u1",
         "tau1 slew1 tau2 slew2": "charges: y1 on the full-scale packets and y2 on the largest Cy2s dump, in phase 2",
         "leak1": "psrr: OTA1 DC gain (ac at 1 kHz) with (Cs + 8 Cu)/Ci1 from the capacitors",
-        "leak2": "ota: OTA2 DC gain (ac at 10 Hz) with Cy2s/Ci2 taken as 4 integral2",
+        "leak2": "ota: OTA2 DC gain (ac at 10 Hz) with Cy2s/Ci2 taken as 4 |integral2|",
         "offset2": "not measured: y2's reset charges sit in the same constant, and an offset at y2 is shaped",
         "psrr_db": "psrr: OTA1 differential PSRR at 1 kHz through the bias cell and VCMI",
         "white1 flicker1": "ota: .noise of the ota1 cell on the bias cell, fitted as white + flicker/f from 8 Hz to 1 MHz; an estimate, devices are silent in transient",
         "cs dac_units input_gain": "psrr: cap_cmim values of int1's instances at this seed",
-        "thresholds": f"thresh: bisection runs (at most {THRESHOLD_RUNS}) to a bracket of {1e3 * THRESHOLD_WIDTH:g} mV, the second integrator driving y2, kickback included",
+        "thresholds": f"thresh: a run at the ladder's values, then at most {THRESHOLD_RUNS} search runs to a bracket of {1e3 * THRESHOLD_WIDTH:g} mV, the second integrator driving y2, kickback included",
         "ktc": "8 kT/Cs from Cs and the corner's temperature",
     }
     figures = {

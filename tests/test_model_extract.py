@@ -108,7 +108,7 @@ def test_bisection_keeps_the_threshold_inside_the_bracket():
 
 
 def test_bisection_searches_out_then_halves():
-    for threshold, runs in ((-0.4e-3, 2), (7.3e-3, 7)):
+    for threshold, runs in ((-0.4e-3, 3), (5.3e-3, 5), (16.2e-3, 9)):
         bracket = extract.Bracket(0.0)
         levels = []
         while not bracket.found():
@@ -117,7 +117,29 @@ def test_bisection_searches_out_then_halves():
             bracket.update(level, level > threshold)
         assert bracket.low < threshold < bracket.high
         assert len(levels) == runs <= extract.THRESHOLD_RUNS
-    assert levels[:5] == pytest.approx([0.0, 1e-3, 3e-3, 6e-3, 10e-3])
+    assert levels[:5] == pytest.approx([0.0, 2e-3, 6e-3, 14e-3, 30e-3])
+
+
+def test_a_level_that_missed_its_aim_sends_the_search_back_to_the_start():
+    # the first run's level fell 16 mV short of the ladder's 25 mV, on either side
+    for missed, high in ((8.7e-3, False), (41.3e-3, True)):
+        bracket = extract.Bracket(25e-3)
+        bracket.update(missed, high)
+        assert bracket.next_level() == pytest.approx(25e-3)
+        bracket.update(25e-3, high)
+        assert bracket.next_level() == pytest.approx(27e-3 if not high else 23e-3)
+
+
+def test_the_start_is_tried_once_when_levels_land_just_past_it():
+    # each run's level lands 0.1 mV above the aim, and the threshold is far below: the search
+    # must step out rather than come back to the start
+    bracket = extract.Bracket(-159.1e-3)
+    levels = []
+    for _ in range(6):
+        level = bracket.next_level() + 0.1e-3
+        levels.append(level)
+        bracket.update(level, True)
+    assert levels == pytest.approx([-159.0e-3, -160.9e-3, -164.8e-3, -172.7e-3, -188.6e-3, -220.5e-3])
 
 
 def test_phase_sources_without_a_shift_are_the_settle_bench_phases():
@@ -175,3 +197,27 @@ def test_bench_without_the_signoff_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main([]) == 1
     assert "environment" in capsys.readouterr().err
+
+
+def test_a_collapse_is_rerun_and_later_decks_of_its_kind_start_with_the_fallback(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_ngspice(command, cwd, stdout, **_):
+        deck = (Path(cwd) / "run.sp").read_text()
+        calls.append((Path(cwd).name, "trtol=3" in deck))
+        # this deck's step collapses at its default trtol and runs at trtol 3
+        stdout.write("Error: Timestep too small\n" if "trtol=3" not in deck else "Total analysis time (seconds) = 2.5\n")
+        stdout.flush()
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(extract.subprocess, "run", fake_ngspice)
+    setup = extract.Setup(tmp_path, tmp_path / "h", tmp_path / "n", 3.3, 1.2)
+    for name in ("thresh0", "thresh1", "charges"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.sp").write_text("* deck\n.tran 1n 1u\n.end\n")
+        extract.run_deck(setup, tmp_path / name)
+    # thresh0 collapsed once; thresh1 started with trtol 3; charges is another kind and collapsed on its own
+    assert calls == [("thresh0", False), ("thresh0", True), ("thresh1", True), ("charges", False), ("charges", True)]
+    assert setup.reruns == 2
+    assert (tmp_path / "thresh0" / "collapsed1.log").is_file()
+    assert setup.cost["thresh1"] == pytest.approx(2.5)

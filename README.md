@@ -7,7 +7,7 @@ modulator: +-50 mV full scale, 1.024 MS/s, OSR 256, 66 dB SNDR in a 2 kHz band,
 on AVDD of 3.0 to 3.6 V from 0 to 105 C. The feedforward branches sum at the
 second integrator's input, scaled so that the NTF is exactly (1 - z^-1)^2, so
 no adder sits before the quantizer. A sinc3 decimator in SystemVerilog
-(`rtl/decim.sv`, `doc/decimator.rst`) turns the codes into 4 kS/s words.
+(`rtl/decim.sv`, described in "Sinc3 decimator") turns the codes into 4 kS/s words.
 
 ```
 VINP/VINN -Rin-+--[Cs]----> OTA1 (Ci1) --- y1 ---+--[Cy2d]--+
@@ -21,18 +21,19 @@ Every block is transistors on the PDK: sg13_hv devices, cap_cmim capacitors
 and rppd resistors. Leaf cells are xschem schematics in `cells/`, the levels
 above are SPICE in `netlist/`, and the benches are ngspice decks in
 `benches/`. The first integrator (OTA1, its switches and the capacitor array)
-is drawn by one Magic script, `layout/int1.tcl` (`doc/layout.rst`), and every
-bench that holds it simulates its extracted layout. `doc/blocks.rst` has the
-ports, `doc/polarity.rst` the signs, `doc/design_review.rst` the review with
-the CPU record, and `doc/failures/` a note on each design failure met so far.
+is drawn by one Magic script, `layout/int1.tcl` ("First integrator layout"),
+and every bench that holds it simulates its extracted layout. In `doc/`,
+"Blocks and ports" has the ports, "Polarity table" the signs, "Design review"
+the review with its CPU record, "Behavioural model" the model, and
+`doc/failures/` a short numbered note on each design failure met so far.
 
 ## Results
 
 "Extracted" means the drawn first integrator from its layout (capacitance
 only) with the other cells' schematics; "schematic" means schematics only;
 "model" means the behavioural model (`model/`) with its parameters from the
-block benches at the same corner and seed. `doc/datasheet.md` gathers every
-row with its run and its curves.
+block benches at the same corner and seed. The datasheet ("ouro-shunt
+datasheet" in `doc/`) gathers every row with its run and its curves.
 
 Block rows, each from `signoff sim signoff/modulator.toml BENCH` at the corner
 (this state of the circuit, except where a note says otherwise):
@@ -70,22 +71,24 @@ parallel fingers merged (`scripts/parts.py`, extracted):
 | AVDD power, mW | <= 2.0 (power) | 1.935 | 1.936 (to clock 178) | 1.935 |
 
 The +0.8 FS part stopped on a collapsed time step at clock 178 of 272
-(`doc/failures/77-step-collapse-drawn-core.rst`), so main_tt has no figure yet
+(failure note 77, "Time step collapse in the +0.8 FS part on the drawn core"), so main_tt has no figure yet
 and stands in `signoff/pending` with power and swing, since the sign-off run
 holds no whole-modulator part for its cost. The power figure follows the trim
-of the bias cell's output sinks (`doc/failures/68-power-over-limit.rst`).
+of the bias cell's output sinks (failure note 68, "Analog power just over 2.0 mW at typical").
 At ss_hot (`make corners`, extracted) the zero and -0.8 FS parts read an
 offset of 0.014 % FS, an error of 0.013 % FS, 1.802 mW and a 49.1 mV y1 peak,
-and the +0.8 FS part stopped at clock 261 the same way. `make preroll` at
-ss_cold missed its 0.02 % FS by reading 0.297 % FS. `make mc` and the other
-corners have not run on the drawn core.
+and the +0.8 FS part stopped at clock 261 the same way. The preroll check
+(`make preroll`'s bench) missed its 0.02 % FS at ss_cold with 0.297 % FS and
+met it at ff_cold with 0.0045 % FS. `make mc` and the other corners have not
+run on the drawn core.
 
-Model rows, from the model bench (`signoff sim signoff/modulator.toml model`,
-parameters from the extracted first integrator and the other cells'
-schematics, noise an estimate from .noise): sndr 69.9 dB at tt without
-mismatch and 69.7 dB at the worst of five seeds at ss_hot (>= 66 dB, met
-there); spur -133.9 dBFS at tt and -114.2 dBFS at the worst ss_hot seed
-(<= -64 dBFS). The sign-off run takes both over four corners and five seeds.
+Model rows, from the model bench (`signoff sim signoff/modulator.toml model
+--corner C --samples 5` at each of the four corners, parameters from the
+extracted first integrator and the other cells' schematics at each corner and
+seed, noise an estimate from .noise): sndr (>= 66 dB) is met at 69.60 dB at
+the worst of the twenty runs (ss_hot, sample 3) and 71.15 dB at the best
+(ss_cold), and spur (<= -64 dBFS) at -115.3 dBFS at the worst (ss_hot,
+sample 1). The sign-off run takes both over the same corners and seeds.
 The agreement with the transistors at tt, `make typ`'s -0.8 FS part against the
 model's run of the same 256 clocks, is 0.204 % FS against 0.2, and stands in
 `signoff/pending`.
@@ -129,7 +132,7 @@ make test    # pytest of the measurement code, then the sign-off runs
 `make typ` prints the codes, the sinc2-weighted mean codes and the peak swings
 of both integrators. Its three parts run side by side, one core each; here it
 took 68 minutes of wall time (10,483 CPU-seconds) with all 8 cores busy, so it
-takes an hour rather than minutes (CPU record in `doc/design_review.rst`). `.ci/run` installs what
+takes an hour rather than minutes ("Design review", section "CPU record"). `.ci/run` installs what
 the checks use and calls `make test`; in a clean clone with an empty HOME it
 took 2,053 s of wall time on 8 cores (commit 4634bbd): the modulator sign-off
 ended SIGNOFF OPEN, every open item on `signoff/pending`, and the drawn first
@@ -138,8 +141,11 @@ integrator's SIGNOFF PASS.
 `make decim` and `make flow` run the decimator's bench and its stock
 OpenROAD flow by hand; `make model CORNER=ss_hot AMP=-6 RIPPLE=20m` runs the
 model bench at one corner and prints its figures and where each parameter
-came from, `make datasheet` draws the datasheet's curves from it, and
-`make agree` runs the model against the transistors at tt. Longer runs, outside CI: `make corners` (the modulator bench at the four
+came from, `make spectrum` runs it at the four corners over the five seeds
+and sweeps each run's SNDR against input level and its spur (about 30
+minutes on 8 cores, from the CPU time of its runs), `make datasheet` draws the datasheet's curves from one
+run's parameters, and `make agree` runs the model against the transistors at
+tt. Longer runs, outside CI: `make corners` (the modulator bench at the four
 corners, three parts each), `make mc` (cmshift at tt over the sign-off's five
 mismatch seeds), `make preroll` (a run from the operating point against one
 after the RST preroll, at ss_cold and ff_cold), `make core` (the drawn first

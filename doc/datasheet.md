@@ -35,9 +35,8 @@ resistor and capacitor corners that go with them.
 
 | Row | Limit | Figure | Where | Run | From |
 |---|---|---|---|---|---|
-| sndr, -6 dBFS at 1.9375 kHz, 2 kHz band | >= 66 dB | 69.7 dB worst (69.7 to 69.8 over five seeds) | ss_hot | model bench, `signoff sim ... model --corner ss_hot --samples 5` | model, noise estimated from .noise |
-| sndr | | 69.9 dB | tt, no mismatch | model bench, `signoff sim ... model --corner tt` | model |
-| spur, 20 mV 1 kHz ripple on AVDD | <= -64 dBFS | -114.2 dBFS worst (-124.0 to -114.2) | ss_hot, five seeds | model bench | model |
+| sndr, -6 dBFS at 1.9375 kHz, 2 kHz band | >= 66 dB | 69.60 dB worst (ss_hot, sample 3); over five seeds 70.35 to 70.43 (tt), 69.60 to 69.66 (ss_hot), 71.06 to 71.15 (ss_cold), 70.45 to 70.53 (ff_cold) | four corners, five seeds each | model bench, `signoff sim ... model --corner C --samples 5` at each corner | model, noise estimated from .noise |
+| spur, 20 mV 1 kHz ripple on AVDD | <= -64 dBFS | -115.3 dBFS worst (ss_hot, sample 1); over five seeds -125.4 to -118.0 (tt), -123.5 to -115.3 (ss_hot), -121.8 to -117.6 (ss_cold), -124.3 to -118.2 (ff_cold) | four corners, five seeds each | model bench, the same runs | model |
 | main_tt, error after the zero run | <= 0.5 % FS | 0.045 % FS at -0.8 FS; the +0.8 FS part stopped at clock 178 | tt | `make typ` | extracted |
 | offset (stretch) | | 0.017 % FS | tt | `make typ`, zero part | extracted |
 | swing, y1 peak | <= 200 mV | 49.0 mV | tt | `make typ` | extracted |
@@ -58,15 +57,22 @@ resistor and capacitor corners that go with them.
 
 The block rows of the project (int2_direct, int2_step, thresholds, tgate_ron, ota1_pm1) are in
 the README's results table. The rows and corners that have no figure yet (main and swing at
-ss_hot, ss_cold and ff_cold, cmshift over its seeds, agreement at the other corners, the
-preroll check) are listed with their reasons in `signoff/pending`. At ss_hot (`make corners`,
-extracted) the zero part read an offset of 0.014 % FS, 1.802 mW and a 19.8 mV y1 peak, the
--0.8 FS part an error of 0.013 % FS and a 49.1 mV y1 peak, and the +0.8 FS part stopped at
-clock 261 on the same collapsed time step as at tt. The preroll check at ss_cold missed:
-0.297 % FS between a run from the operating point and one after the RST preroll, against 0.02.
+ss_cold and ff_cold, the +0.8 FS part, cmshift over its seeds, agreement at the other corners)
+are listed with their reasons in `signoff/pending`. At ss_hot (`make corners`, extracted) the
+zero part read an offset of 0.014 % FS, 1.802 mW and a 19.8 mV y1 peak, the -0.8 FS part an
+error of 0.013 % FS and a 49.1 mV y1 peak, and the +0.8 FS part stopped at clock 261 on the same
+collapsed time step as at tt. The preroll check (a run straight from the operating point against
+one after the RST preroll, at +0.4 FS, extracted) missed at ss_cold with 0.297 % FS against 0.02
+and met at ff_cold with 0.0045 % FS.
 
-Stretch rows: sndr_stretch (72 dB) is missed at 69.7 dB at ss_hot, and spur_stretch (-74 dBFS)
-is met at -114.2 dBFS (model bench, ss_hot, five seeds).
+Stretch rows: sndr_stretch (72 dB) is missed, at 69.60 dB at the worst corner and seed and
+71.15 dB at the best (ss_cold); spur_stretch (-74 dBFS) is met at -115.3 dBFS at the worst
+(model bench, four corners, five seeds each).
+
+SNDR against input level over every corner and seed (`make spectrum`'s sweep,
+`scripts/spectra.py`, over the model bench runs above): 9.5 to 11.1 dB at -66 dBFS, rising
+6 dB for each 6 dB of input to 75.6 to 77.2 dB at 0 dBFS, where it peaks; ss_hot is the lowest
+corner at every level, and ss_cold the highest.
 
 ## Power
 
@@ -93,6 +99,9 @@ The drawn first integrator (686 um by 344 um):
 
 ![first integrator layout](int1_layout.png)
 
-`make model CORNER=... AMP=... RIPPLE=...` runs the model bench at one corner, and
-`make datasheet CORNER=...` draws the curves from its parameters and the modulator runs that
-exist. The curves above were drawn from the ss_hot parameters of sample 3 of the model bench.
+`make model CORNER=... AMP=... RIPPLE=...` runs the model bench at one corner, `make spectrum`
+runs it at the four corners over the five seeds and sweeps each run's SNDR against level and its
+spur, and `make datasheet CORNER=... PARAMETERS=...` draws the curves from one run's parameters
+and the modulator runs that exist. The spectrum and level curves above were drawn from the
+ss_hot parameters of sample 3, the worst of the sweep; the DC error curve from `make typ` and
+`make corners`.
