@@ -36,8 +36,10 @@ Findings on the plan
        Cy2s wired straight it does not
        (tests/test_model.py, the first two cases); the model bench reads
        direct2 = 1.974 and integral2 = 0.980 from the transistors at tt.
-       The circuit fault of the sign-off, tests/faults/cy2s_straight.patch,
-       wires Cy2s straight in the second integrator's netlist: in a patched
+       The circuit fault, tests/faults/cy2s_straight.patch, wires Cy2s
+       straight in the second integrator's netlist (not registered in the
+       sign-off for the cost of its 20 model runs; ``signoff/pending``,
+       fault_model): in a patched
        copy the model bench read integral2 = -0.989 from the transistors and
        sndr -19.2 dB at tt without mismatch (``signoff sim ... model
        --corner tt --samples 0``), so the sndr row fails with it.
