@@ -134,9 +134,10 @@ of both integrators. Its three parts run side by side, one core each; here it
 took 68 minutes of wall time (10,483 CPU-seconds) with all 8 cores busy, so it
 takes an hour rather than minutes ("Design review", section "CPU record"). `.ci/run` installs what
 the checks use and calls `make test`; in a clean clone with an empty HOME it
-took 2,053 s of wall time on 8 cores (commit 4634bbd): the modulator sign-off
-ended SIGNOFF OPEN, every open item on `signoff/pending`, and the drawn first
-integrator's SIGNOFF PASS.
+took 3,404 s of wall time on 8 cores (commit 97fe08e), 3,042 s of it the
+modulator's spec check with the model bench's twenty runs: the modulator
+sign-off ended SIGNOFF OPEN, every open item on `signoff/pending`, and the
+drawn first integrator's SIGNOFF PASS.
 
 `make decim` and `make flow` run the decimator's bench and its stock
 OpenROAD flow by hand; `make model CORNER=ss_hot AMP=-6 RIPPLE=20m` runs the
