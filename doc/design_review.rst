@@ -312,7 +312,11 @@ block benches simulate Magic's netlist and only the whole-modulator benches
 merge (``scripts/parts.py``, 1,524 fingers of all cells as 529 devices). The
 last row is the zero part of ``make typ`` (272 clocks, rusage) with all eight
 cores busy; the -0.8 FS part read 14.9, and the same points cost 3.2 ms an
-iteration on a quieter machine. The target of 4
+iteration on a quieter machine. Off typical, the preroll pair at ff_cold
+(``signoff sim ... preroll --corner ff_cold``, 272 clocks each, six cores
+busy) read 564 accepted and 166 to 167 rejected points a clock, 3.45
+iterations a point, 5.67 and 5.74 ms an iteration and 14.3 and 14.5
+CPU-seconds a clock. The target of 4
 CPU-seconds a clock is missed after three recorded attempts; with ideal phases
 the rest of the circuit alone took 5.4, so no clock generator gets there, and
 ``signoff/pending`` carries it.
@@ -322,7 +326,7 @@ were +0.800130 at reltol 1e-3 and +0.800115 at reltol 1e-4, 0.0015 % FS apart
 against the 0.01 % FS allowed (note 51).
 
 The modulator and cmshift benches are in the sign-off configuration, each
-part a single-thread ngspice run, but at about 30 CPU-seconds a clock a part
-takes over two CPU-hours, so the sign-off run holds none of them (its
+part a single-thread ngspice run, but at about 15 CPU-seconds a clock a part
+takes over an hour, so the sign-off run holds none of them (its
 ``[vars]``) and ``make typ``, ``make corners`` and ``make mc`` run them. CI's
 wall time is recorded in the README.

@@ -573,8 +573,11 @@ def measure(folder, header, netlist, vdd, vcore, temperature=27.0, jobs=1):
         ota_run = pool.submit(ota, setup) if setup.jobs > 1 else None
         psrr_figures = psrr(setup, int1)
         charge_figures = charges(setup, psrr_figures["dac_units"])
+        # a fitted branch gain far from 1 (a broken second integrator) aims as the ideal one;
+        # the gain used is printed beside the thresholds
         aim = charge_figures["direct2"] / 2
-        threshold_volts, widths, runs = thresholds(setup, aim if 0.5 <= aim <= 1.5 else 1.0)
+        aim = aim if 0.5 <= aim <= 1.5 else 1.0
+        threshold_volts, widths, runs = thresholds(setup, aim)
         ota_figures = ota_run.result() if ota_run else ota(setup)
 
     gain1 = 10 ** (psrr_figures["gain1_db"] / 20)
@@ -610,7 +613,7 @@ def measure(folder, header, netlist, vdd, vcore, temperature=27.0, jobs=1):
         "white1_nv_rthz": 1e9 * math.sqrt(ota_figures["white1"]),
         "flicker1_uv_rms": 1e6 * math.sqrt(ota_figures["flicker1"] * math.log(2000 / 8)),
         "noise_fit_error": ota_figures["noise_fit_error"],
-        "threshold_runs": runs, "threshold_bracket_mv": 1e3 * float(np.max(widths)),
+        "threshold_runs": runs, "threshold_aim_gain": aim, "threshold_bracket_mv": 1e3 * float(np.max(widths)),
     }
     for index, value in enumerate(threshold_volts, start=1):
         figures[f"threshold{index}_mv"] = 1e3 * float(value)

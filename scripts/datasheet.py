@@ -16,10 +16,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import codes  # noqa: E402
+import spectra  # noqa: E402
 from model import figures, spectrum  # noqa: E402
 from model.parameters import BadParameters, load  # noqa: E402
 
-LEVELS_DBFS = np.arange(-66, 1, 6)
+LEVELS_DBFS = np.array(spectra.LEVELS_DBFS)
 
 
 def spectrum_plot(parameters, label, path):
