@@ -97,6 +97,10 @@ xr2 vcml vcml rst rstb avdd 0 tgate
 xr3 vcml vcml rst rstb avdd 0 tgate
 xr4 vcml vcml rst rstb avdd 0 tgate
 
+* rst, rstb: switches of the bias cell's reset divider
+xhn vcml rst vcml 0 sg13_hv_nmos w=28u l=0.45u ng=1
+xhp vcml rstb vcml avdd sg13_hv_pmos w=64u l=0.45u ng=1
+
 * dacen: the en inputs of the eight DAC drivers, two NAND3 inputs each (6u nmos, 4u pmos)
 xen1n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
 xen1p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1

@@ -4,7 +4,9 @@
 vdd avdd0 0 {vdd}
 rdd avdd0 avdd 1
 vhi hi 0 {vdd}
-xbias vcmi ib1 ib2 avdd 0 bias
+* the bias cell's reset divider is on: switched off, its string reaches DC only through VCMI,
+* and the operating point failed at a seed; it moves VCMI by 2 mV at most
+xbias vcmi ib1 ib2 avdd 0 avdd 0 bias
 xdcm vcmi 0 cap_cmim w=81.6u l=81.6u
 .nodeset v(xbias.nb)=1.0 v(xbias.pb)={vdd-1.3} v(vcmi)={4*vdd/11} v(ib1)={vdd-1.3} v(ib2)={vdd-1.3}
 * the open-loop outputs start at their common-mode targets, or the operating point fails at some seeds

@@ -1,6 +1,6 @@
 * ouro-shunt modulator, one part: 256 clocks at a DC input after an RST preroll
 * The part's deck sets xin (the input as a share of full scale), rail (the sensed common mode) and
-* release, the clock on whose rise RST is released (0 runs straight from the operating point).
+* release, the clock on whose rise RST is released (0 keeps RST low from the operating point on).
 .include $ROOT/benches/fixture.spice
 
 * RST from the DVDD domain, released on the rise of CLK (clocks of 976.5625 ns)

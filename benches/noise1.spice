@@ -1,12 +1,13 @@
-* OTA1 input-referred noise from 8 Hz to 2 kHz, open loop with DC-only feedback
+* OTA1 input-referred noise from 8 Hz to 2 kHz, open loop with DC-only feedback, on the bias cell
 
-* supplies, bias and common mode
+* supply; OTA1's current and VCMI from the bias cell as in the modulator, VCMI decoupled as on
+* die, and OTA2's input diode, the load of ib2, as its own cell in reset
 vdd avdd0 0 {vdd}
 rdd avdd0 avdd 1
-ib ibias 0 10u
-vcm0 vcm0 0 1.2
-rcm vcm0 vcm 10k
-xccm vcm 0 cap_cmim w=81.65u l=81.65u
+xbias vcm ibias ib2 0 avdd avdd 0 bias
+xccm vcm 0 cap_cmim w=81.6u l=81.6u
+xota2 vcm vcm o2p o2n vcm ib2 0 avdd 0 avdd 0 avdd avdd 0 ota2
+.nodeset v(xbias.nb)=1.0 v(xbias.pb)={vdd-1.3} v(vcm)={4*vdd/11} v(ibias)={vdd-1.3}
 
 * static phase 2, reset released; the CMFB switches that are on carry no differential signal
 vhi hi 0 {vdd}
@@ -20,7 +21,9 @@ cin in 0 1
 edp inp ip vd 0 0.5
 edn in inn vd 0 0.5
 
-xdut inp inn outp outn vcm ibias 0 hi hi 0 0 hi avdd 0 ota1
+* OTA1 on its own supply line, so that its current is read apart from the bias cell's and OTA2's
+vota avdd aota 0
+xdut inp inn outp outn vcm ibias 0 hi hi 0 0 hi aota 0 ota1
 
 xclp outp 0 cap_cmim w=57.7u l=57.7u
 xcln outn 0 cap_cmim w=57.7u l=57.7u
@@ -49,7 +52,7 @@ ac lin 1 100k 100k
 
 let vn_uv = 1e6*noise2.inoise_total
 let gm_ms = 1e3*mag(i(vsp) - i(vsn))
-let iota_ua = -1e6*op1.vdd#branch
+let iota_ua = 1e6*op1.vota#branch
 print vn_uv gm_ms iota_ua
 .endc
 .end

@@ -16,7 +16,7 @@ vrefp refps 0 1.225
 vrefn refns 0 1.175
 rrefp refps vrefp 100
 rrefn refns vrefn 100
-xbias vcmi ib1 ib2 avdd 0 bias
+xbias vcmi ib1 ib2 rst rstb avdd 0 bias
 xccm vcmi 0 cap_cmim w=81.65u l=81.65u
 .nodeset v(vcmi)={4*vdd/11} v(ib1)={vdd-1.3} v(ib2)={vdd-1.3}
 

@@ -6,7 +6,8 @@ vsup sup 0 pwl(0 {bo*vdd} 1u {bo*vdd} {1u+tr} {vdd} {tdip} {vdd} {tdip+1u} {vlow
 rsup sup avdd 1
 vfull full 0 {vdd}
 
-xdut vcmi ib1 ib2 avdd 0 bias
+* the bias cell in reset, as while RST is held at power-up
+xdut vcmi ib1 ib2 avdd 0 avdd 0 bias
 
 * both OTAs as the bias loads, held in reset with their inputs on vcmi
 vsense1 ld1 ib1 0

@@ -52,13 +52,23 @@ clkgen       clk rstin ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp     level shi
              rst rstb dacen dvdd avdd avss                             delayed phases, reset retiming, and dacen,
                                                                        the DAC drivers' enable
 outbuf       a y dvdd avdd avss                                        AVDD-level a to DVDD-level y, same sense
-bias         vcmi ib1 ib2 avdd avss                                    constant-gm bias with start-up; ib1 and ib2
-                                                                       each sink 10 uA; vcmi about 1.2 V
+bias         vcmi ib1 ib2 rst rstb avdd avss                           constant-gm bias with start-up; ib1 and ib2
+                                                                       each sink 10 uA; vcmi = 4/11 avdd, about
+                                                                       1.2 V, held by a low-impedance divider
+                                                                       while rst is high
 ============ ========================================================= ============================================
 
 The bias sinks its currents from the OTAs: each OTA has a diode-connected
 PMOS on its ``ibias`` port and derives all its own bias voltages from that
 current.
+
+In reset each OTA holds its outputs at its common-mode input and its CMFB
+node at its bias, so the OTA's common-mode current error (a few microamps)
+flows into that input. For OTA1 that is ``vcmi``, whose divider has a
+110 kohm source, so the bias cell switches in a second divider with the same
+tap and a fiftieth of the resistance while ``rst`` is high. It keeps ``vcmi``
+within about 10 mV of its level through the reset (2.2 kohm source) and
+draws about 340 uA at tt, and nothing once ``rst`` falls.
 
 SPICE levels
 ------------
@@ -66,13 +76,13 @@ SPICE levels
 ========== ==================================================================== ===========================================
 Level      Ports, in order                                                      Contents
 ========== ==================================================================== ===========================================
-int1       vinp vinn vrefp vrefn vcmi y1p y1n o1p o1n hi1 hib1 lo1 lob1 ..       OTA1 with its CMFB, Cs, eight DAC units
+int1       vinp vinn vrefp vrefn vcmi y1p y1n o1p o1n hi1 hib1 lo1 lob1 ..      OTA1 with its CMFB, Cs, eight DAC units
            hi8 hib8 lo8 lob8 ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb   and their switches, Ci1; drawn (layout
            ibias avdd avss                                                      section), and driven by the quantizer's
                                                                                 DAC drivers through the hi and lo lines
 int2       vinp vinn y1p y1n y2p y2n o2p o2n vmid ph1 ph1b ph2 ph2b ph1d ph1db  OTA2, Cx2, Cy2d, Cy2s, Ci2, switches
            ph2d ph2db rst rstb ibias avdd avss
-quantizer  y2p y2n cmp dacen q1..q8 hi1 hib1 lo1 lob1 .. hi8 hib8 lo8 lob8     ladder, eight comparators, and the DAC
+quantizer  y2p y2n cmp dacen q1..q8 hi1 hib1 lo1 lob1 .. hi8 hib8 lo8 lob8      ladder, eight comparators, and the DAC
            vmid avdd avss                                                       driver beside each latch
 modulator  vinp vinn vrefp vrefn clk rst d1..d8 avdd avss dvdd                  the whole modulator
 ========== ==================================================================== ===========================================

@@ -104,17 +104,21 @@ Findings on the plan
      - serious
      - At ss_cold and ff_cold, a run started from the operating point
        against one with the RST preroll, within 0.02 % FS.
-     - Missed at ss_cold: from the operating point the +0.4 FS run read
-       +0.397317 against +0.400285 after the RST preroll, 0.297 % FS apart
-       (``make preroll`` at ss_cold, drawn core, fingers merged), so the
-       preroll is needed and the state that the operating point leaves is
-       not the reset state. Met at ff_cold: +0.400330 against +0.400375,
-       0.0045 % FS (the preroll bench, ``signoff sim ... preroll --corner
-       ff_cold``, drawn core, fingers merged). The cause found so far: in
-       reset each OTA drives its outputs against the switches that hold them
-       at VCMI, which pulls VCMI down (0.91 V against 1.20 V at tt in the
-       model's charges deck), and VCMI recovers over tens of clocks after the
-       release (failure note 71). Stays pending (preroll_check).
+     - Met at both corners: the +0.4 FS run released on the first rise of
+       CLK from the operating point in reset read +0.400209 against
+       +0.400239 after the 16-clock preroll at ss_cold (0.0030 % FS), and
+       +0.400285 against +0.400300 at ff_cold (0.0015 % FS) (the preroll
+       bench, ``signoff sim ... preroll --corner ss_cold`` and ``--corner
+       ff_cold``, drawn core, fingers merged). Two changes got there. In
+       reset OTA1 sank its common-mode current error (3.5 uA at ss_cold)
+       into VCMI's 116 kohm divider, which put VCMI at 0.69 V against
+       1.09 V and left it recovering for about 25 clocks after the release,
+       so the bias cell now switches in a divider of a fiftieth of the
+       resistance while RST is high. And the direct part had started from
+       an operating point without reset, the state this finding's hold
+       exists to avoid, so it now takes the operating point in reset like
+       every other part (failure note 71). The earlier runs read 0.297 %
+       FS at ss_cold and 0.0045 % FS at ff_cold.
    * - 7
      - Taking the offset as the mean of the +-0.8 FS runs cancels a bow: with
        a x^2 and a = 0.01 the figure reads 0.00 % where a zero run shows
@@ -133,10 +137,10 @@ Findings on the plan
      - OTA1 .noise integrated from 8 Hz to 2 kHz at ss_hot and ss_cold; the
        sndr row over four corners and five seeds; a model test with a known
        noise density at OTA1's input.
-     - OTA1 half met: 1.423 uV rms at ss_hot and 1.152 uV rms at ss_cold
-       against 1.5 uV (noise1, ``signoff sim`` at each corner, schematic). Model
-       half: a known white density at OTA1's input gives its in-band power
-       within 10 % (tests/test_model.py), and the sndr row is met at
+     - OTA1 half met: 1.422 uV rms at ss_hot and 1.152 uV rms at ss_cold
+       against 1.5 uV (noise1 on the bias cell, ``signoff sim`` at each
+       corner, schematic). Model half: a known white density at OTA1's
+       input gives its in-band power within 10 % (tests/test_model.py), and the sndr row is met at
        69.60 dB at the worst of four corners and five seeds (ss_hot,
        sample 3; model bench, ``signoff sim ... model --corner C --samples
        5`` at each corner, noise an estimate from .noise).
@@ -297,7 +301,7 @@ ideal phase sources, no clock generator          486       56        3.09      3
 cshunt 1e-16 (note 53)                           560       163       --        --       --
 drawn core, Magic's netlist, ten runs on 8 cores 543       152       3.35      12.9     30
 drawn core, fingers merged (m), three runs on 8  551       160       3.40      3.17     7.7
-drawn core, every cell merged, 256 clocks, 8 busy 559       168       3.41      5.88     14.6
+drawn core, all cells merged, 256 clocks, 8 busy 559       168       3.41      5.88     14.6
 ================================================ ========= ========= ========= ======== ===========
 
 Attempts 1 to 3 are failure note 51 (schematic first integrator, 42-clock

@@ -97,14 +97,20 @@ model_thresh        int2 clocked with y1 held, the quantizer deciding; y2      i
 
 The charges run starts 100 ns before the end of a phase 2, with both
 integrators in reset and code 4, and leaves reset 10 ns in. In reset the OTAs'
-outputs are shorted to VCMI and the ladder centre and pull them, so the
-operating point holds those two nodes at their levels. The run's maximum step
+outputs are shorted to VCMI and the ladder centre. The bias cell's reset
+divider holds VCMI, but the ladder centre is pulled, so the operating point
+holds those two nodes at their levels. The run's maximum step
 is 20 ns, and a source that no element loads sets a time point every 3 ns for
 150 ns after the rise of PH2 in the full-scale clocks, where the settling time
 constants are fitted. y1's common mode moves by about 150 mV in the first
-clocks after reset and reaches u1 through the drawn core's asymmetry, so the
-fit of the u1 steps carries the change of the common mode as a fourth term
-(about 0.06 a volt at tt).
+five clocks after reset and reaches u1 through the drawn core's asymmetry
+(about 0.06 a volt at tt), a change that a term linear in the common mode
+does not follow. So the run holds code 4 for six clocks, and gain1, cubic1,
+offset1, direct2 and integral2 are fitted over the five codes after them
+(2, 8, 0, 6, 4). The six settling clocks give the coupling of the common
+mode to u1, which is printed beside the parameters. Fitted over all the
+clocks with the common mode as a fourth term, offset1 read +0.0018 at tt,
+where the steps after the settling show about -0.0004 (failure note 78).
 
 The thresholds come from a search over runs of the model_thresh deck. Each
 run decides comparator 1 to 8 in clocks 1 to 8 after a decision far below

@@ -29,7 +29,10 @@ DECISION = HALF - 5e-9
 # charges deck: t = 0 lies 100 ns before the end of a phase 2, and each code is set 1 ns after
 # its clock's decision, as the latches set it
 SHIFT = PERIOD - 100e-9
-CODES = (2, 8, 0, 6, 4)
+# y1's common mode settles for about five clocks after the release, and its change reaches u1
+# through the core's asymmetry, so the first clocks carry code 4 and stay out of the fits
+SETTLE = 6
+CODES = (4,) * SETTLE + (2, 8, 0, 6, 4)
 CODE_TIME = DECISION + PERIOD - SHIFT + 1e-9
 READ_BEFORE = 3e-9
 
@@ -315,6 +318,17 @@ def fit_integrator(u1, packets, common=None):
     return float(solution[0]), float(solution[1]), float(solution[2]), residual, coupling
 
 
+def common_coupling(u1, common, offset):
+    """u1's change per volt of y1's common-mode change over clocks with no charge packet, after the
+    integrator offset of each clock; 0 when the common mode did not move."""
+    u1, common = np.asarray(u1, dtype=float), np.asarray(common, dtype=float)
+    if len(u1) != len(common) or len(u1) < 2:
+        raise BadExtraction("too few readings to relate u1 to y1's common mode")
+    steps, moves = np.diff(u1) - offset, np.diff(common)
+    power = float(np.sum(moves ** 2))
+    return float(np.sum(steps * moves) / power) if power > 1e-12 else 0.0
+
+
 def fit_second(y2, u1):
     """direct2 and integral2 of y2[n] = c + direct2 u1[n] + integral2 (u1[0] + .. + u1[n-1]), and the rms residual."""
     y2, u1 = np.asarray(y2, dtype=float), np.asarray(u1, dtype=float)
@@ -369,8 +383,10 @@ def charges(setup, units):
     y2 = -(at(data, "v(y2p)", reads, where) - at(data, "v(y2n)", reads, where)) / Y2_SCALE
     levels = [loop.dac(code, units) for code in range(LEVELS + 1)]
     packets = np.array([-levels[code] for code in CODES])
-    gain, cubic, offset, residual1, coupling = fit_integrator(u1, packets, (y1p + y1n) / 2)
-    direct, integral, residual2 = fit_second(y2, u1)
+    common = (y1p + y1n) / 2
+    gain, cubic, offset, residual1, _ = fit_integrator(u1[SETTLE:], packets[SETTLE:])
+    coupling = common_coupling(u1[:SETTLE + 1], common[:SETTLE + 1], offset)
+    direct, integral, residual2 = fit_second(y2[SETTLE:], u1[SETTLE:])
 
     # settling of y1 on the full-scale packets, and of y2 on the largest Cy2s dump
     y1_wave = data["v(y1p)"] - data["v(y1n)"]
@@ -591,7 +607,7 @@ def measure(folder, header, netlist, vdd, vcore, temperature=27.0, jobs=1):
         thresholds=threshold_volts / Y2_SCALE, dac_units=psrr_figures["dac_units"],
         input_gain=psrr_figures["input_gain"])
     sources = {
-        "gain1 cubic1 offset1": "charges: first-integrator transient, eight DAC codes through the DAC drivers, u1 read 3 ns before each decision",
+        "gain1 cubic1 offset1": "charges: first-integrator transient, five DAC codes through the DAC drivers after six clocks at code 4, u1 read 3 ns before each decision",
         "direct2 integral2": "charges: y2 read 3 ns before each decision against u1",
         "tau1 slew1 tau2 slew2": "charges: y1 on the full-scale packets and y2 on the largest Cy2s dump, in phase 2",
         "leak1": "psrr: OTA1 DC gain (ac at 1 kHz) with (Cs + 8 Cu)/Ci1 from the capacitors",

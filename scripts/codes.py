@@ -163,7 +163,7 @@ def cmshift(parts):
 
 
 def preroll(parts):
-    """A run straight from the operating point against one after the RST preroll, at the same input."""
+    """A run released at once from the operating point in reset against one after the RST preroll, at the same input."""
     for label in PARTS["preroll"]:
         show(label, parts[label][0])
     direct, reset = (sinc2_mean(parts[label][0]) for label in PARTS["preroll"])

@@ -16,14 +16,16 @@ sys.path.insert(0, str(ROOT))
 DECK = ROOT / "benches" / "modulator.spice"
 PREROLL = 16
 
-# input as a share of full scale, sensed common mode (None: the corner's vcore), and the clock at which RST is released
+# input as a share of full scale, sensed common mode (None: the corner's vcore), and the clock at which RST is released.
+# The direct part takes its operating point in reset, as every part does, and is released on the first rise of CLK,
+# so it starts from the held state that the operating point gives, without the clocked preroll.
 SETTINGS = {
     "zero": (0.0, None, PREROLL),
     "plus": (0.8, None, PREROLL),
     "minus": (-0.8, None, PREROLL),
     "low": (0.4, 1.15, PREROLL),
     "high": (0.4, 1.25, PREROLL),
-    "direct": (0.4, None, 0),
+    "direct": (0.4, None, 1),
     "reset": (0.4, None, PREROLL),
 }
 

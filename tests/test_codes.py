@@ -228,7 +228,7 @@ def test_garbled_cases(tmp_path, case):
 
 def test_preroll_parts_in_both_orders(tmp_path, capsys):
     for first, second in ((0.4, 0.41), (0.41, 0.4)):
-        write_part(tmp_path / "direct", first_order(first), release=0)
+        write_part(tmp_path / "direct", first_order(first), release=1)
         write_part(tmp_path / "reset", first_order(second))
         assert run("preroll", tmp_path) == 0
         assert figures(capsys)["diff_pct_fs"] == pytest.approx(1.0, abs=0.03)

@@ -221,3 +221,40 @@ def test_a_collapse_is_rerun_and_later_decks_of_its_kind_start_with_the_fallback
     assert setup.reruns == 2
     assert (tmp_path / "thresh0" / "collapsed1.log").is_file()
     assert setup.cost["thresh1"] == pytest.approx(2.5)
+
+
+def test_common_coupling_known_answer_and_sign():
+    moves = np.array([0.1, 0.04, 0.015, 0.005, 0.002])
+    common = 1.2 + np.concatenate([[0.0], np.cumsum(moves)])
+    for k in (0.06, -0.06):
+        u1 = 0.005 + np.concatenate([[0.0], np.cumsum(k * moves - 0.0004)])
+        assert extract.common_coupling(u1, common, -0.0004) == pytest.approx(k, rel=1e-9)
+
+
+def test_common_coupling_of_a_still_common_mode_is_zero():
+    u1 = 0.01 - 0.0004 * np.arange(7)
+    assert extract.common_coupling(u1, np.full(7, 1.2), -0.0004) == 0.0
+
+
+def test_common_coupling_of_unequal_readings_fails():
+    with pytest.raises(extract.BadExtraction):
+        extract.common_coupling(np.zeros(7), np.zeros(6), 0.0)
+
+
+def test_charges_codes_settle_before_the_fitted_packets():
+    assert extract.CODES[:extract.SETTLE] == (4,) * extract.SETTLE
+    fitted = [abs(extract.loop.dac(code, np.ones(extract.LEVELS))) for code in extract.CODES[extract.SETTLE:]]
+    assert len(fitted) >= 5 and len(set(np.round(fitted, 9)) - {0.0}) >= 2
+
+
+def test_settled_steps_give_the_offset_that_a_common_mode_transient_hides():
+    # a common-mode step in the first clocks moves u1 in a way that a linear coupling term can't
+    # follow; the steps after it carry the offset alone
+    packets = np.array([0.0] * 6 + [0.5, -1.0, 1.0, -0.5, 0.0])
+    kick = np.array([0.008, 0.005, 0.003, 0.001, 0.0005, 0.0] + [0.0] * 5)
+    steps = 0.995 * packets - 0.0004 + kick
+    u1 = np.concatenate([[0.005], 0.005 + np.cumsum(steps)])
+    whole = extract.fit_integrator(u1, packets)[2]
+    settled = extract.fit_integrator(u1[6:], packets[6:])[2]
+    assert settled == pytest.approx(-0.0004, abs=1e-9)
+    assert abs(whole - settled) > 0.001

@@ -44,7 +44,7 @@ def test_deck_of_each_part():
     assert ".param xin=-0.8\n" in minus and ".param rail=1.32\n" in minus
     low, high = parts.deck("low", "/h", "/n", 1.2), parts.deck("high", "/h", "/n", 1.2)
     assert ".param rail=1.15\n" in low and ".param rail=1.25\n" in high and ".param xin=0.4\n" in high
-    assert ".param release=16\n" in plus and ".param release=0\n" in parts.deck("direct", "/h", "/n", 1.2)
+    assert ".param release=16\n" in plus and ".param release=1\n" in parts.deck("direct", "/h", "/n", 1.2)
     assert plus.index('"/h.spice"') < plus.index('"/n.spice"') < plus.index(str(parts.DECK))
 
 

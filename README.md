@@ -61,26 +61,40 @@ threshold figures, and the int2_step figures at ss_hot, ss_cold and ff_cold
 circuit.
 
 Whole-modulator rows, from `make typ` at tt on the drawn core with its
-parallel fingers merged (`scripts/parts.py`, extracted):
+parallel fingers merged (`scripts/parts.py`, extracted). The first table is
+this circuit, the second the circuit before the bias cell's reset divider
+(failure note 71, "VCMI pulled down in reset"):
 
 | Figure | Limit | zero | +0.8 FS | -0.8 FS |
+|---|---|---|---|---|
+| sinc2-weighted mean code | | stopped at clock 35 | stopped at clock 109 | -0.800342 |
+| y1 peak, mV | <= 200 (swing) | | | 48.4 |
+| AVDD power, mW | <= 2.0 (power) | | | 1.935 |
+
+| Figure (before the reset divider) | Limit | zero | +0.8 FS | -0.8 FS |
 |---|---|---|---|---|
 | sinc2-weighted mean code | | +0.000167 | stopped at clock 178 | -0.800282 |
 | error after the zero measurement, % FS | <= 0.5 (main_tt) | | | 0.045 |
 | y1 peak, mV | <= 200 (swing) | 14.6 | 44.0 (to clock 178) | 49.0 |
 | AVDD power, mW | <= 2.0 (power) | 1.935 | 1.936 (to clock 178) | 1.935 |
 
-The +0.8 FS part stopped on a collapsed time step at clock 178 of 272
-(failure note 77, "Time step collapse in the +0.8 FS part on the drawn core"), so main_tt has no figure yet
+Parts stop on a collapsed time step about 14 ns after a rise of CLK, where
+the clock generator's phase-2 delay line hands over to phase 1 (failure note
+77, "Time step collapse in the +0.8 FS part on the drawn core"), and where
+they stop moves with small changes of the circuit. So main_tt has no figure
 and stands in `signoff/pending` with power and swing, since the sign-off run
 holds no whole-modulator part for its cost. The power figure follows the trim
 of the bias cell's output sinks (failure note 68, "Analog power just over 2.0 mW at typical").
-At ss_hot (`make corners`, extracted) the zero and -0.8 FS parts read an
-offset of 0.014 % FS, an error of 0.013 % FS, 1.802 mW and a 49.1 mV y1 peak,
-and the +0.8 FS part stopped at clock 261 the same way. The preroll check
-(`make preroll`'s bench) missed its 0.02 % FS at ss_cold with 0.297 % FS and
-met it at ff_cold with 0.0045 % FS. `make mc` and the other corners have not
-run on the drawn core.
+At ss_hot (`make corners`, extracted, before the reset divider) the zero and
+-0.8 FS parts read an offset of 0.014 % FS, an error of 0.013 % FS, 1.802 mW
+and a 49.1 mV y1 peak, and the +0.8 FS part stopped at clock 261 the same way.
+The preroll check (`make preroll`'s bench: a +0.4 FS run released on the
+first rise of CLK from the operating point in reset, against one after the
+16-clock preroll) is met at ss_cold with 0.0030 % FS and at ff_cold with
+0.0015 % FS against 0.02 (`signoff sim ... preroll --corner ss_cold` and
+`--corner ff_cold`, extracted, 15.6 to 15.8 CPU-s a clock with eight runs
+on eight cores). `make mc` and the other corners have not run on the drawn
+core.
 
 Model rows, from the model bench (`signoff sim signoff/modulator.toml model
 --corner C --samples 5` at each of the four corners, parameters from the
@@ -89,9 +103,13 @@ seed, noise an estimate from .noise): sndr (>= 66 dB) is met at 69.60 dB at
 the worst of the twenty runs (ss_hot, sample 3) and 71.15 dB at the best
 (ss_cold), and spur (<= -64 dBFS) at -115.3 dBFS at the worst (ss_hot,
 sample 1). The sign-off run takes both over the same corners and seeds.
-The agreement with the transistors at tt, `make typ`'s -0.8 FS part against the
-model's run of the same 256 clocks, is 0.204 % FS against 0.2, and stands in
-`signoff/pending`.
+The agreement with the transistors at tt (`make agree`: the -0.8 FS part
+against the model's run of the same 256 clocks) read 0.213 % FS against 0.2,
+because the model's integrator offset was fitted through y1's common-mode
+transient after reset (failure note 78). With the fit moved after six settling
+clocks, the model at tt (`signoff sim ... model --corner tt --samples 0`)
+against that transistor part differs by 0.011 % FS; the agree bench has not
+been rerun, and the row stands in `signoff/pending`.
 
 The decimator's rows are met: 0 mismatched words against the model's sinc3
 over 88 words, 0 unknown output bits after reset, 458.4 ns of setup slack and
@@ -103,15 +121,17 @@ specification (noise1 and quant, schematic):
 
 | Cell figure | Target | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| OTA1 flicker, 8 Hz to 2 kHz at its input, uV rms | <= 1.5 | 1.180 | 1.423 | 1.152 | 1.072 | noise1 |
-| OTA1 gm, mS | >= 1.5 at ss_hot | 1.894 | 1.486 | 2.031 | 2.096 | noise1 |
-| OTA1 supply current, uA | <= 350 | 409.9 | 405.4 | 410.5 | 412.1 | noise1 |
+| OTA1 flicker, 8 Hz to 2 kHz at its input, uV rms | <= 1.5 | 1.180 | 1.422 | 1.152 | 1.073 | noise1 |
+| OTA1 gm, mS | >= 1.5 at ss_hot | 1.883 | 1.565 | 1.706 | 2.231 | noise1 |
+| OTA1 supply current, uA | <= 350 | 407.0 | 431.1 | 332.6 | 444.7 | noise1 |
 | OTA1 offset sigma over 30 seeds, mV | <= 0.5 | 0.17 | | | | psrr1 |
 | comparator decision at 1 LSB overdrive, ns | < 10 | 0.79 | 1.17 | 0.94 | 0.61 | quant |
 | decisions wrong 5 mV from a threshold | 0 | 0 | 0 | 0 | 0 | quant |
 
-OTA1's gm at ss_hot and its supply current miss their targets and stand in
-`signoff/pending` (ota1_targets).
+noise1 feeds OTA1 from the bias cell, as the modulator does, so its current
+follows the bias cell over the corners (10.7 uA into OTA1's diode at ss_hot,
+8.1 uA at ss_cold). OTA1's supply current misses its target at three corners
+and stands in `signoff/pending` (ota1_targets).
 
 The rows of the specification that are not met or not run yet are listed, each
 with its reason, in `signoff/pending`, which CI prints.
@@ -148,6 +168,6 @@ minutes on 8 cores, from the CPU time of its runs), `make datasheet` draws the d
 run's parameters, and `make agree` runs the model against the transistors at
 tt. Longer runs, outside CI: `make corners` (the modulator bench at the four
 corners, three parts each), `make mc` (cmshift at tt over the sign-off's five
-mismatch seeds), `make preroll` (a run from the operating point against one
-after the RST preroll, at ss_cold and ff_cold), `make core` (the drawn first
+mismatch seeds), `make preroll` (a run released at once from the operating point
+in reset against one after the RST preroll, at ss_cold and ff_cold), `make core` (the drawn first
 integrator) and `make picture` (its picture in `doc/`).
