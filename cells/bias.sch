@@ -160,7 +160,7 @@ C {opin.sym} 820 -300 0 0 {name=p3 lab=ib2}
 C {iopin.sym} -800 -400 0 1 {name=p4 lab=avdd}
 C {iopin.sym} -800 0 0 1 {name=p5 lab=avss}
 T {Reset helper} 1760 -580 0 0 0.4 0.4 {}
-T {RH1-11: 2u/6.64u, about 860 ohm each, a fiftieth of RD1-11 with the same tap. While RST is high they hold vcmi within about 10 mV of 4/11 avdd against the current of the OTAs' reset switches (2.2 kohm source, 340 uA at tt); they draw nothing after the release} 1760 -550 0 0 0.2 0.2 {}
+T {RH1-11: 2u/6.64u, about 860 ohm each, a fiftieth of RD1-11 with the same tap. While RST is high they hold vcmi near 4/11 avdd against the current of the OTAs' reset switches (2.2 kohm source): at ss_cold, with the first switch sizes, 6 mV low at the operating point and 20 mV low after 16 clocked reset clocks, against 400 mV low without them. 330 uA at tt, 275 to 400 uA over the corners; nothing after the release} 1760 -550 0 0 0.2 0.2 {}
 T {MHP 64u/0.45u and MHN 28u/0.45u: about 80 and 50 ohm at tt, close to the 7 to 4 of the segments above and below the tap, so the tap sits within 2.2 mV of the main divider's over the corners} 1760 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 -370 0 0 {name=RH1 w=2u l=6.64u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -400 0 0 {name=l100 lab=htop}

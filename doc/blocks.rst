@@ -66,9 +66,10 @@ In reset each OTA holds its outputs at its common-mode input and its CMFB
 node at its bias, so the OTA's common-mode current error (a few microamps)
 flows into that input. For OTA1 that is ``vcmi``, whose divider has a
 110 kohm source, so the bias cell switches in a second divider with the same
-tap and a fiftieth of the resistance while ``rst`` is high. It keeps ``vcmi``
-within about 10 mV of its level through the reset (2.2 kohm source) and
-draws about 340 uA at tt, and nothing once ``rst`` falls.
+tap and a fiftieth of the resistance while ``rst`` is high. Its 2.2 kohm
+source kept ``vcmi`` within 20 mV of its level through a 16-clock reset at
+ss_cold, where it had fallen by 400 mV without it. It draws about 330 uA at
+tt (275 to 400 uA over the corners), and nothing once ``rst`` falls.
 
 SPICE levels
 ------------

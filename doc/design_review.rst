@@ -104,8 +104,8 @@ Findings on the plan
      - serious
      - At ss_cold and ff_cold, a run started from the operating point
        against one with the RST preroll, within 0.02 % FS.
-     - Met at both corners: the +0.4 FS run released on the first rise of
-       CLK from the operating point in reset read +0.400209 against
+     - Met at both corners: the +0.4 FS run released one clock after the
+       operating point in reset read +0.400209 against
        +0.400239 after the 16-clock preroll at ss_cold (0.0030 % FS), and
        +0.400285 against +0.400300 at ff_cold (0.0015 % FS) (the preroll
        bench, ``signoff sim ... preroll --corner ss_cold`` and ``--corner
@@ -302,6 +302,7 @@ cshunt 1e-16 (note 53)                           560       163       --        -
 drawn core, Magic's netlist, ten runs on 8 cores 543       152       3.35      12.9     30
 drawn core, fingers merged (m), three runs on 8  551       160       3.40      3.17     7.7
 drawn core, all cells merged, 256 clocks, 8 busy 559       168       3.41      5.88     14.6
+with the bias cell's reset divider, 8 busy       561       169       3.42      6.21     15.5
 ================================================ ========= ========= ========= ======== ===========
 
 Attempts 1 to 3 are failure note 51 (schematic first integrator, 42-clock
@@ -320,7 +321,13 @@ iteration on a quieter machine. Off typical, the preroll pair at ff_cold
 (``signoff sim ... preroll --corner ff_cold``, 272 clocks each, six cores
 busy) read 564 accepted and 166 to 167 rejected points a clock, 3.45
 iterations a point, 5.67 and 5.74 ms an iteration and 14.3 and 14.5
-CPU-seconds a clock. The target of 4
+CPU-seconds a clock. The bias cell's reset divider (13 devices more, 531
+devices after the merge) leaves the points a clock as they were: the -0.8 FS
+part of ``make typ`` (272 clocks, eight runs on eight cores) read 561 accepted
+and 169 rejected points a clock, 3.42 iterations a point, 6.21 ms an
+iteration and 15.5 CPU-seconds a clock, and the preroll pairs at ss_cold and
+ff_cold (257 and 272 clocks) 563 to 568 and 166 to 169, 3.42 to 3.46, 6.21 to
+6.26 ms and 15.6 to 15.8. The target of 4
 CPU-seconds a clock is missed after three recorded attempts; with ideal phases
 the rest of the circuit alone took 5.4, so no clock generator gets there, and
 ``signoff/pending`` carries it.

@@ -298,24 +298,16 @@ def phase2_window(clock, shift=SHIFT):
     return (clock + 1) * PERIOD + rise - shift, (clock + 1) * PERIOD + fall - shift
 
 
-def fit_integrator(u1, packets, common=None):
-    """gain1, cubic1 and offset1 of u1[n+1] - u1[n] = gain1 q + cubic1 q^3 + offset1 (+ k dcm), and the rms residual.
-
-    common is y1's common mode at each reading: its change after the release of RST reaches u1
-    through the core's asymmetry, so it is fitted alongside and left out of offset1.
-    """
+def fit_integrator(u1, packets):
+    """gain1, cubic1 and offset1 of u1[n+1] - u1[n] = gain1 q + cubic1 q^3 + offset1, and the rms residual."""
     u1, packets = np.asarray(u1, dtype=float), np.asarray(packets, dtype=float)
     if len(u1) != len(packets) + 1 or len(packets) < 5 or len(set(np.round(np.abs(packets), 9)) - {0.0}) < 2:
         raise BadExtraction("the charge packets cannot separate a gain from a cubic term")
     steps = np.diff(u1)
-    columns = [packets, packets ** 3, np.ones_like(packets)]
-    if common is not None:
-        columns.append(np.diff(np.asarray(common, dtype=float)))
-    matrix = np.column_stack(columns)
+    matrix = np.column_stack([packets, packets ** 3, np.ones_like(packets)])
     solution, *_ = np.linalg.lstsq(matrix, steps, rcond=None)
     residual = float(np.sqrt(np.mean((steps - matrix @ solution) ** 2)))
-    coupling = float(solution[3]) if common is not None else 0.0
-    return float(solution[0]), float(solution[1]), float(solution[2]), residual, coupling
+    return float(solution[0]), float(solution[1]), float(solution[2]), residual
 
 
 def common_coupling(u1, common, offset):
@@ -384,7 +376,7 @@ def charges(setup, units):
     levels = [loop.dac(code, units) for code in range(LEVELS + 1)]
     packets = np.array([-levels[code] for code in CODES])
     common = (y1p + y1n) / 2
-    gain, cubic, offset, residual1, _ = fit_integrator(u1[SETTLE:], packets[SETTLE:])
+    gain, cubic, offset, residual1 = fit_integrator(u1[SETTLE:], packets[SETTLE:])
     coupling = common_coupling(u1[:SETTLE + 1], common[:SETTLE + 1], offset)
     direct, integral, residual2 = fit_second(y2[SETTLE:], u1[SETTLE:])
 

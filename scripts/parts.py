@@ -17,8 +17,8 @@ DECK = ROOT / "benches" / "modulator.spice"
 PREROLL = 16
 
 # input as a share of full scale, sensed common mode (None: the corner's vcore), and the clock at which RST is released.
-# The direct part takes its operating point in reset, as every part does, and is released on the first rise of CLK,
-# so it starts from the held state that the operating point gives, without the clocked preroll.
+# The direct part takes its operating point in reset, as every part does, and is released on the rise of CLK
+# that ends its first clock, so it starts from the held state that the operating point gives, without the clocked preroll.
 SETTINGS = {
     "zero": (0.0, None, PREROLL),
     "plus": (0.8, None, PREROLL),

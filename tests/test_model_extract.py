@@ -51,14 +51,14 @@ def test_ota1_names_follow_the_netlist():
     assert extract.ota1_prefix(int1_text(extracted=False)) == "xota."
 
 
-def test_integrator_fit_recovers_gain_cubic_offset_and_common_mode():
+def test_integrator_fit_recovers_gain_cubic_and_offset():
     packets = np.array([0.5, -1.0, 0.5, -0.5, 1.0, -0.5])
-    common = np.array([1.20, 1.25, 1.27, 1.28, 1.29, 1.29, 1.30])
-    steps = 0.99 * packets + 0.01 * packets ** 3 - 2e-3 + 0.05 * np.diff(common)
-    u1 = np.concatenate([[0.01], 0.01 + np.cumsum(steps)])
-    gain, cubic, offset, residual, coupling = extract.fit_integrator(u1, packets, common)
-    assert (gain, cubic, offset, coupling) == pytest.approx((0.99, 0.01, -2e-3, 0.05), abs=1e-9)
-    assert residual < 1e-12
+    for offset_in in (-2e-3, 2e-3):
+        steps = 0.99 * packets + 0.01 * packets ** 3 + offset_in
+        u1 = np.concatenate([[0.01], 0.01 + np.cumsum(steps)])
+        gain, cubic, offset, residual = extract.fit_integrator(u1, packets)
+        assert (gain, cubic, offset) == pytest.approx((0.99, 0.01, offset_in), abs=1e-9)
+        assert residual < 1e-12
 
 
 def test_integrator_fit_needs_two_packet_sizes():

@@ -19,7 +19,8 @@ Removing the reset switches on OTA1's outputs and CMFB node leaves that node wit
 The reset hold therefore stays, and the bias cell now has a second divider on VCMI with the same tap and a fiftieth of the resistance, switched in while RST is high.
 Its 2.2 kohm source turns the 3.5 uA into about 8 mV.
 At ss_cold VCMI then sat at 1.088 V at the operating point and 1.070 V at the end of the 16 clocks, and came within 5 mV of its running level (1.086 to 1.089 V) in about 8 clocks after the release.
-The divider draws about 340 uA at tt, only while RST is high.
+The divider draws about 330 uA at tt (275 to 400 uA over the corners, operating point of the bias cell alone), only while RST is high.
+These ss_cold figures are from the divider's first switch sizes (32u and 20u), whose tap sat 9.5 mV low at ss_cold; the drawn sizes (64u and 28u) leave it within 2.2 mV over the corners.
 
 The preroll check also started its run from an operating point without reset, which put y1 at a rail and is the state the reset hold exists to avoid.
-Its direct part now takes the operating point in reset, as every other part does, and is released on the first rise of CLK, so it differs from the reset part only by the 15 clocked reset clocks.
+Its direct part now takes the operating point in reset, as every other part does, and is released one clock later, on the rise of CLK that ends its first clock, so it differs from the reset part only by 15 clocked reset clocks.

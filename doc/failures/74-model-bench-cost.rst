@@ -10,3 +10,4 @@ The charges deck clocks five codes (2, 8, 0, 6, 4) into five phases 2, with a 20
 With a 10 ns or 20 ns step alone the fitted settling time constant read 8.8 ns and 19 ns against 12.9 ns with the 3 ns points.
 The thresholds search stops when every bracket is 1.2 mV wide, four runs at tt.
 Removing the quantizer from the charges deck saved 10 % and moved OTA2's fitted time constant from 23 ns to 8 ns, so it stays as y2's load.
+Six settling clocks at code 4 ahead of the five codes (note 78) took the charges deck from 110 s to 167 s at tt without mismatch, with other runs on the machine, so each model bench run costs about a minute more.

@@ -88,8 +88,8 @@ of the bias cell's output sinks (failure note 68, "Analog power just over 2.0 mW
 At ss_hot (`make corners`, extracted, before the reset divider) the zero and
 -0.8 FS parts read an offset of 0.014 % FS, an error of 0.013 % FS, 1.802 mW
 and a 49.1 mV y1 peak, and the +0.8 FS part stopped at clock 261 the same way.
-The preroll check (`make preroll`'s bench: a +0.4 FS run released on the
-first rise of CLK from the operating point in reset, against one after the
+The preroll check (`make preroll`'s bench: a +0.4 FS run released one clock
+after the operating point in reset, against one after the
 16-clock preroll) is met at ss_cold with 0.0030 % FS and at ff_cold with
 0.0015 % FS against 0.02 (`signoff sim ... preroll --corner ss_cold` and
 `--corner ff_cold`, extracted, 15.6 to 15.8 CPU-s a clock with eight runs
@@ -103,6 +103,10 @@ seed, noise an estimate from .noise): sndr (>= 66 dB) is met at 69.60 dB at
 the worst of the twenty runs (ss_hot, sample 3) and 71.15 dB at the best
 (ss_cold), and spur (<= -64 dBFS) at -115.3 dBFS at the worst (ss_hot,
 sample 1). The sign-off run takes both over the same corners and seeds.
+These figures predate the charges fit after six settling clocks (failure note
+78). With it, a clean-clone CI read sndr 69.61 to 71.14 dB over the eighteen of
+the twenty runs whose OTA deck found its operating point (failure note 79,
+since mended).
 The agreement with the transistors at tt (`make agree`: the -0.8 FS part
 against the model's run of the same 256 clocks) read 0.213 % FS against 0.2,
 because the model's integrator offset was fitted through y1's common-mode

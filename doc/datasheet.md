@@ -80,8 +80,8 @@ corner at every level, and ss_cold the highest.
 ## Power
 
 At tt and 3.3 V the modulator draws 615 uA before the bias trim and about 587 uA after it
-(1.935 mW, `make typ`). While RST is high the bias cell's reset divider draws about 340 uA more
-at tt (operating point of the bias cell alone); it is off once RST falls. Of the 615 uA, the first integrator took 431 uA, the second 77 uA, the
+(1.935 mW, `make typ`). While RST is high the bias cell's reset divider draws about 330 uA more
+at tt, 275 to 400 uA over the corners (operating point of the bias cell alone); it is off once RST falls. Of the 615 uA, the first integrator took 431 uA, the second 77 uA, the
 quantizer 40 uA, the clock generator 38 uA and the bias cell 29 uA (a 24-clock probe with a
 0 V source in each block's AVDD line).
 
