@@ -33,6 +33,10 @@ xo8 q8 d8 dvdd avdd avss outbuf
 xdcm vcmi avss cap_cmim w=81.6u l=81.6u
 xdmid vmid avss cap_cmim w=81.6u l=81.6u
 
+* AVDD decoupling, provisional until the phase-start burst is measured on the lean clock generator:
+* 100 pF of cap_cmim, 258 um square (the parts stopped on a collapsed step without any)
+xdavdd avdd avss cap_cmim w=258u l=258u
+
 * wire loads, the only ones on these lines: the clock generator and the cells carry none.
 * The phase and reset lines route across both integrators and the quantizer (150 fF each).
 xwph1 ph1 avss cparasitic c=150f
