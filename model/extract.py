@@ -37,7 +37,7 @@ CODE_TIME = DECISION + PERIOD - SHIFT + 1e-9
 READ_BEFORE = 3e-9
 
 # options that carry a transient past a timestep collapse at a phase edge, tried in turn
-FALLBACKS = ("trtol=3", "maxord=1")
+FALLBACKS = parts.FALLBACKS
 
 # time points through the settling windows of the charges deck
 GRID_STEP = 3e-9

@@ -17,7 +17,7 @@ PARTS = {"modulator": ("zero", "plus", "minus"), "cmshift": ("low", "high"), "pr
          "agree": ("minus",)}
 
 # figures that each part's deck prints
-PART_FIGURES = ("avdd_mw", "y1_peak_mv", "y2_peak_mv")
+PART_FIGURES = ("avdd_mw", "y1_peak_mv", "y2_peak_mv", "avdd_dip_mv")
 
 
 class BadRun(Exception):

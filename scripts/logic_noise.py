@@ -7,11 +7,12 @@ from pathlib import Path
 import numpy as np
 
 # The rail carries 10 mV rms common mode and 200 uV rms differential, white to 250 MHz.
-# The grid is a 24th of the 976.5625 ns clock period (40.69 ns), and its points lie half a
+# The grid is a twelfth of the 976.5625 ns clock period (81.38 ns), and its points lie half a
 # grid step away from the CLK edges, so that every clock sees the same pattern of breakpoints
-# and none of them falls on a clock edge. On this grid the same density is 2.22 mV and 44.3 uV rms.
+# and none of them falls on a clock edge. On this grid the same density is 1.57 mV and 31.3 uV rms,
+# still white past fs/2 and past the sampler's 3.6 MHz bandwidth.
 PERIOD = 976.5625e-9
-GRID = PERIOD / 24
+GRID = PERIOD / 12
 OFFSET = GRID / 2
 DENSITY_CM = 10e-3**2 / 250e6
 DENSITY_DM = 200e-6**2 / 250e6

@@ -3,10 +3,13 @@
 
 Magic writes every finger of a drawn MOS device as its own instance, so the drawn first
 integrator simulates as about 1,200 PSP devices where its schematic has about 150. Fingers
-of one subcircuit that share all four nets, the model, W, L and the junction sizes are one device with m = the
-number of fingers; source and drain are swapped (with their junction sizes) into one order
-first, since the devices are symmetric. Capacitors, resistors and every other line pass
-unchanged, so all of the extracted capacitance stays.
+of one subcircuit that share all four nets, the model, W and L are one device with m = the
+number of fingers. Source and drain are swapped (with their junction sizes) into one order
+first, since the devices are symmetric, and the junction sizes of the merged device are the
+fingers' mean, so that the total junction area and perimeter stay (an edge finger has a
+larger outer junction than an inner one, and a dummy's nets decide its group like any
+other finger's). Capacitors, resistors and every other line pass unchanged, so all of the
+extracted capacitance stays.
 
     merge_parallel.py EXTRACTED.spice MERGED.spice
 """
@@ -42,22 +45,52 @@ def parse_device(line):
     return words[0], words[1], words[2], words[3], words[4], words[5], parameters
 
 
-def key(device):
-    """Fingers with equal keys are in parallel; drain and source in one order."""
+JUNCTIONS = ("ad", "as", "pd", "ps")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number with its scale suffix, such as 1.9p or 10.38u."""
+    lower = text.lower()
+    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if lower.endswith(suffix):
+            try:
+                return float(lower[:-len(suffix)]) * SCALE[suffix]
+            except ValueError:
+                break
+    try:
+        return float(lower)
+    except ValueError:
+        raise BadNetlist(f"not a number: {text!r}") from None
+
+
+def oriented(device):
+    """Drain and source in one order, with their junction sizes; returns (key, junctions)."""
     _, drain, gate, source, bulk, model, parameters = device
     parameters = dict(parameters)
     if drain > source:
         drain, source = source, drain
         for a, b in (("ad", "as"), ("pd", "ps")):
             parameters[a], parameters[b] = parameters.get(b), parameters.get(a)
-    return (model, drain, gate, source, bulk, tuple(sorted((k, v) for k, v in parameters.items() if v is not None)))
+    junctions = {k: parameters.pop(k) for k in JUNCTIONS if parameters.get(k) is not None}
+    for k in JUNCTIONS:
+        parameters.pop(k, None)
+    key = (model, drain, gate, source, bulk, tuple(sorted(parameters.items())))
+    return key, junctions
+
+
+def mean_junctions(members):
+    """The fingers' mean junction sizes; a size given on some fingers only is an error."""
+    names = set(members[0])
+    if any(set(junctions) != names for junctions in members):
+        raise BadNetlist("fingers in parallel give different junction parameters")
+    return {k: sum(number(j[k]) for j in members) / len(members) for k in JUNCTIONS if k in names}
 
 
 def merge(text):
     """The netlist text with parallel MOS fingers merged; returns (text, fingers, devices)."""
     lines = text.splitlines()
     groups = {}
-    order = []
     body = []
     fingers = 0
     cell = None
@@ -73,12 +106,12 @@ def merge(text):
             device = parse_device(line)
             fingers += 1
             # only fingers of one cell are in parallel
-            k = (cell,) + key(device)
-            if k not in groups:
-                groups[k] = [device[0], 0]
-                order.append(k)
-                body.append(("device", k))
-            groups[k][1] += 1
+            key, junctions = oriented(device)
+            key = (cell,) + key
+            if key not in groups:
+                groups[key] = [device[0], []]
+                body.append(("device", key))
+            groups[key][1].append(junctions)
         else:
             body.append(("line", line))
     if fingers == 0:
@@ -89,10 +122,11 @@ def merge(text):
             out.append(item)
             continue
         _, model, drain, gate, source, bulk, parameters = item
-        name, count = groups[item]
-        words = [name, drain, gate, source, bulk, model] + [f"{k}={v}" for k, v in parameters] + [f"m={count}"]
+        name, members = groups[item]
+        sizes = [f"{k}={v:.6g}" for k, v in mean_junctions(members).items()]
+        words = [name, drain, gate, source, bulk, model] + sizes + [f"{k}={v}" for k, v in parameters] + [f"m={len(members)}"]
         out.append(" ".join(words))
-    return "\n".join(out) + "\n", fingers, len(order)
+    return "\n".join(out) + "\n", fingers, len(groups)
 
 
 def main(argv=None):

@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = 976.5625e-9
 VCORE = 1.2
 RELEASE = 16
-FIGURES = {"avdd_mw": 1.6, "y1_peak_mv": 40.0, "y2_peak_mv": 300.0}
+FIGURES = {"avdd_mw": 1.6, "y1_peak_mv": 40.0, "y2_peak_mv": 300.0, "avdd_dip_mv": 4.0}
 
 
 def first_order(x, length=codes.RUN_LENGTH):
@@ -148,13 +148,14 @@ def test_first_code_is_read_one_clock_after_release(tmp_path, capsys):
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
 def test_worst_part_figures_in_every_order(tmp_path, capsys, order):
-    values = [{"avdd_mw": 1.5, "y1_peak_mv": 30.0, "y2_peak_mv": 200.0},
-              {"avdd_mw": 1.7, "y1_peak_mv": 45.0, "y2_peak_mv": 150.0},
-              {"avdd_mw": 1.6, "y1_peak_mv": 20.0, "y2_peak_mv": 320.0}]
+    values = [{"avdd_mw": 1.5, "y1_peak_mv": 30.0, "y2_peak_mv": 200.0, "avdd_dip_mv": 6.0},
+              {"avdd_mw": 1.7, "y1_peak_mv": 45.0, "y2_peak_mv": 150.0, "avdd_dip_mv": 3.0},
+              {"avdd_mw": 1.6, "y1_peak_mv": 20.0, "y2_peak_mv": 320.0, "avdd_dip_mv": 4.5}]
     write_bench(tmp_path, "modulator", [first_order(0.0), first_order(0.8), first_order(-0.8)], [values[i] for i in order])
     assert run("modulator", tmp_path) == 0
     found = figures(capsys)
     assert (found["avdd_mw"], found["y1_peak_mv"], found["y2_peak_mv"]) == (1.7, 45.0, 320.0)
+    assert found["avdd_dip_mv"] == 6.0
 
 
 def test_cmshift_parts(tmp_path, capsys):

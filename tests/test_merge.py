@@ -17,20 +17,48 @@ def devices(text):
 
 def test_fingers_in_parallel_become_one_device_with_their_count():
     text, fingers, count = merge_parallel.merge((CASES / "fingers.spice").read_text())
-    assert (fingers, count) == (6, 3)
+    assert (fingers, count) == (6, 2)
     merged = devices(text)
     pmos = [d for d in merged if d[5] == "sg13_hv_pmos"]
-    # X0 to X2 share nets and sizes (X1 written source first); X3 and X4 are edge fingers alike once swapped
-    assert sorted(d[-1] for d in pmos) == ["m=2", "m=3"]
-    three = next(d for d in pmos if d[-1] == "m=3")
-    assert three[1:5] == ["a", "g", "b", "vdd"] and "w=2u" in three and "l=1u" in three
+    # X0 to X4 share nets and sizes; X1 and X4 are written source first, X3 and X4 are edge fingers
+    assert [d[-1] for d in pmos] == ["m=5"]
+    assert pmos[0][1:5] == ["a", "g", "b", "vdd"] and "w=2u" in pmos[0] and "l=1u" in pmos[0]
 
 
-def test_edge_finger_keeps_its_junction_sizes_after_the_swap():
+def test_merged_junctions_are_the_fingers_mean_after_the_swap():
     text, _, _ = merge_parallel.merge((CASES / "fingers.spice").read_text())
-    two = next(d for d in devices(text) if d[-1] == "m=2")
-    # drain a carries the 2p junction in both X3 and X4 (X4 lists a as its source)
-    assert "ad=2p" in two and "as=1p" in two and "pd=8u" in two
+    pmos = next(d for d in devices(text) if d[5] == "sg13_hv_pmos")
+    sizes = {word.split("=")[0]: float(word.split("=")[1]) for word in pmos if word[:2] in ("ad", "as", "pd", "ps")}
+    # drain a carries 1, 1, 1, 2 and 2 pF-um2 junctions (X4 lists a as its source), source b 1p each
+    assert sizes["ad"] == pytest.approx(1.4e-12) and sizes["as"] == pytest.approx(1e-12)
+    assert sizes["pd"] == pytest.approx(6.8e-6) and sizes["ps"] == pytest.approx(6e-6)
+
+
+def test_dummies_merge_with_their_own_kind():
+    text, fingers, count = merge_parallel.merge((CASES / "fingers_dummies.spice").read_text())
+    assert (fingers, count) == (4, 2)
+    merged = {d[2]: d for d in devices(text)}
+    assert merged["vdd"][-1] == "m=2" and merged["g"][-1] == "m=2"
+    dummy = {word.split("=")[0]: float(word.split("=")[1]) for word in merged["vdd"] if word[:2] in ("ad", "as")}
+    # drain and source are one net, so each dummy keeps its own order; the totals stay 3p a side
+    assert 2 * (dummy["ad"] + dummy["as"]) == pytest.approx(6e-12)
+
+
+def test_junctions_given_on_some_fingers_only_fail():
+    source = "\n".join([
+        ".subckt cell a b g vdd",
+        "X0 a g b vdd sg13_hv_pmos ad=1p pd=6u as=1p ps=6u w=2u l=1u",
+        "X1 a g b vdd sg13_hv_pmos w=2u l=1u",
+        ".ends cell",
+    ])
+    with pytest.raises(merge_parallel.BadNetlist):
+        merge_parallel.merge(source)
+
+
+def test_a_garbled_junction_size_fails():
+    source = ".subckt cell a b g vdd\nX0 a g b vdd sg13_hv_pmos ad=1q pd=6u as=1p ps=6u w=2u l=1u\n.ends cell\n"
+    with pytest.raises(merge_parallel.BadNetlist):
+        merge_parallel.merge(source)
 
 
 def test_another_gate_is_not_merged_and_other_lines_pass():
