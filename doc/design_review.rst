@@ -37,12 +37,12 @@ Findings on the plan
        (tests/test_model.py, the first two cases); the model bench reads
        direct2 = 1.974 and integral2 = 0.980 from the transistors at tt.
        The circuit fault, tests/faults/cy2s_straight.patch, wires Cy2s
-       straight in the second integrator's netlist (not registered in the
-       sign-off for the cost of its 20 model runs; ``signoff/pending``,
-       fault_model): in a patched
-       copy the model bench read integral2 = -0.989 from the transistors and
-       sndr -19.2 dB at tt without mismatch (``signoff sim ... model
-       --corner tt --samples 0``), so the sndr row fails with it.
+       straight in the second integrator's netlist and is aimed at the
+       project row sndr_nominal, one model run at tt without mismatch
+       (70.43 dB on this circuit, ``signoff sim ... model_nominal --corner
+       tt``), so CI's sign-off runs it: in a patched copy the model bench
+       read integral2 = -0.989 from the transistors and sndr -19.2 dB at tt
+       without mismatch (``signoff sim ... model --corner tt --samples 0``).
    * - 2
      - Cs and the DAC step from VCMI to the virtual ground each cycle, so an
        error at OTA1's input reaches the input doubled; at a 60 dB PSRR a
