@@ -4,284 +4,178 @@ K {}
 V {}
 S {}
 E {}
-T {Preamplifier} -1240 -840 0 0 0.4 0.4 {}
-T {StrongARM} -200 -840 0 0 0.4 0.4 {}
-T {Latch} 760 -840 0 0 0.4 0.4 {}
-T {The preamplifier draws a constant current, so y2 and the taps see the same input capacitance before and during a decision} -1240 -680 0 0 0.2 0.2 {}
-T {matches MLP} -1160 -600 0 0 0.15 0.15 {}
-T {1u/8u diode load: strong inversion, so a gain of about 4 and lp about 0.9 V below AVDD} -840 -600 0 0 0.15 0.15 {}
-T {matches MA1} -880 -285 0 0 0.15 0.15 {}
-T {matches MA1} -700 -285 0 1 0.15 0.15 {}
-T {matches MA1} -380 -285 0 0 0.15 0.15 {}
-T {0.5u/40u on vb = AVDD/2: about 0.5 uA at tt} -1240 -135 0 0 0.15 0.15 {}
-T {matches MTA} -580 -135 0 0 0.15 0.15 {}
-T {16u/0.5u preamplifier quad: about 2.5 mV Vt sigma each. Each pair sets a y2 line against a tap, so near a threshold its input is only the difference of common modes} -1240 -115 0 0 0.15 0.15 {}
-T {precharge, done within phase 1} -220 -600 0 0 0.15 0.15 {}
-T {precharge} 620 -600 0 0 0.15 0.15 {}
-T {regenerative pair, pmos} 160 -525 0 0 0.15 0.15 {}
-T {regenerative pair, pmos} 160 -510 0 0 0.15 0.15 {}
-T {regenerative pair} 160 -430 0 0 0.15 0.15 {}
-T {regenerative pair} 160 -416 0 0 0.15 0.15 {}
-T {precharge of the inner nodes, clears memory} -200 -325 0 0 0.15 0.15 {}
-T {precharge of the inner nodes} 650 -325 0 0 0.15 0.15 {}
-T {matches M1} 450 -265 0 0 0.15 0.15 {}
-T {tail: strong enough for a few ns decision} 270 -115 0 0 0.15 0.15 {}
-T {4u/0.5u latch pair: small load on lp and ln, its offset counts divided by the preamplifier gain of about 4} -240 -40 0 0 0.15 0.15 {}
-T {inverters isolate sp and sn from the latch, same load whatever its state} 700 -780 0 0 0.15 0.15 {}
-T {inverter on sn} 820 -695 0 0 0.15 0.15 {}
-T {inverter on sn} 810 -462 0 0 0.15 0.15 {}
-T {inverter on sp} 810 -215 0 0 0.15 0.15 {}
-T {NOR SR latch, series pmos twice the nmos} 1160 -725 0 0 0.15 0.15 {}
-T {NOR SR latch} 1210 -590 0 0 0.15 0.15 {}
-T {NOR SR latch} 1160 -425 0 0 0.15 0.15 {}
-T {NOR SR latch} 1340 -447 0 0 0.15 0.15 {}
-T {0.5u keeper: holds lq low while r has MLP1 off, where q is pulled low anyway, so the stack node never floats above AVDD} 1480 -600 0 0 0.15 0.15 {}
-T {NOR SR latch} 1160 -388 0 0 0.15 0.15 {}
-T {NOR SR latch} 1210 -270 0 0 0.15 0.15 {}
-T {NOR SR latch} 1160 -105 0 0 0.15 0.15 {}
-T {1.5u, half again MLN2: the latch powers up with qb low rather than balanced} 1340 -127 0 0 0.15 0.15 {}
-T {as MKQ for lqb} 1480 -280 0 0 0.15 0.15 {}
-T {Preamplifier and StrongARM: lp rises above ln when inp - inn exceeds refp - refn, then sp falls and sets q} -1240 40 0 0 0.2 0.2 {}
-T {The latch holds while clk is low, when both sp and sn are precharged high and s and r are low} -1240 70 0 0 0.2 0.2 {}
-N -1240 -560 -1160 -560 {}
-N -1160 -560 -790 -560 {}
-N -790 -560 -140 -560 {}
-N -140 -560 100 -560 {}
-N 100 -560 400 -560 {}
-N 400 -560 640 -560 {}
-N -1160 -530 -1160 -560 {}
-N -1160 -500 -1160 -480 {}
-N -1160 -480 -1160 -440 {}
-N -1160 -480 -1220 -480 {}
-N -1220 -480 -1220 -530 {}
-N -1220 -530 -1200 -530 {}
-N -1160 -440 -1160 -330 {}
-N -1160 -440 -420 -440 {}
-N -420 -440 -420 -330 {}
-N -790 -530 -790 -560 {}
-N -790 -500 -790 -480 {}
-N -790 -480 -790 -400 {}
-N -790 -480 -850 -480 {}
-N -850 -480 -850 -530 {}
-N -850 -530 -830 -530 {}
-N -920 -330 -920 -400 {}
-N -660 -330 -660 -400 {}
-N -920 -400 -790 -400 {}
-N -790 -400 -660 -400 {}
-N -1160 -300 -1100 -300 {}
-N -920 -300 -980 -300 {}
-N -660 -300 -600 -300 {}
-N -420 -300 -480 -300 {}
-N -1220 -300 -1200 -300 {}
-N -880 -300 -860 -300 {}
-N -720 -300 -700 -300 {}
-N -380 -300 -360 -300 {}
-N -1160 -270 -1160 -240 {}
-N -920 -270 -920 -240 {}
-N -1160 -240 -1040 -240 {}
-N -1040 -240 -920 -240 {}
-N -1040 -240 -1040 -210 {}
-N -660 -270 -660 -240 {}
-N -420 -270 -420 -240 {}
-N -660 -240 -540 -240 {}
-N -540 -240 -420 -240 {}
-N -540 -240 -540 -210 {}
-N -1040 -180 -1040 -150 {}
-N -540 -180 -540 -150 {}
-N -1220 -150 -1040 -150 {}
-N -1040 -150 -540 -150 {}
-N -1100 -180 -1080 -180 {}
-N -790 -480 -240 -480 {}
-N -240 -480 -240 -280 {}
-N -240 -280 60 -280 {}
-N -420 -440 -280 -440 {}
-N -280 -440 -280 -60 {}
-N -280 -60 740 -60 {}
-N 740 -60 740 -280 {}
-N 740 -280 440 -280 {}
-N -140 -530 -140 -560 {}
-N -140 -500 -140 -470 {}
-N -140 -470 100 -470 {}
-N -140 -370 -140 -400 {}
-N -140 -400 -140 -420 {}
-N -140 -340 100 -340 {}
-N 640 -530 640 -560 {}
-N 640 -500 640 -480 {}
-N 640 -370 640 -400 {}
-N 640 -400 640 -420 {}
-N 640 -340 400 -340 {}
-N 100 -530 100 -560 {}
-N 400 -530 400 -560 {}
-N 100 -500 100 -470 {}
-N 100 -470 100 -450 {}
-N 100 -450 100 -430 {}
-N 100 -370 100 -340 {}
-N 100 -340 100 -310 {}
-N 100 -250 100 -220 {}
-N 400 -500 400 -480 {}
-N 400 -480 400 -430 {}
-N 400 -370 400 -340 {}
-N 400 -340 400 -310 {}
-N 400 -250 400 -220 {}
-N 100 -450 360 -450 {}
-N 140 -480 400 -480 {}
-N 140 -530 140 -480 {}
-N 140 -480 140 -400 {}
-N 360 -530 360 -450 {}
-N 360 -450 360 -400 {}
-N 400 -480 640 -480 {}
-N 640 -480 760 -480 {}
-N 360 -450 760 -450 {}
-N 100 -400 20 -400 {}
-N 400 -400 480 -400 {}
-N 100 -280 160 -280 {}
-N 400 -280 340 -280 {}
-N 100 -220 250 -220 {}
-N 250 -220 400 -220 {}
-N 250 -220 250 -190 {}
-N 250 -160 250 -130 {}
-N 250 -130 250 -100 {}
-N 190 -160 210 -160 {}
-N 800 -620 800 -650 {}
-N 800 -650 800 -670 {}
-N 800 -590 800 -575 {}
-N 800 -575 800 -560 {}
-N 800 -530 800 -500 {}
-N 800 -500 800 -480 {}
-N 760 -620 760 -530 {}
-N 760 -530 760 -480 {}
-N 800 -575 880 -575 {}
-N 800 -370 800 -400 {}
-N 800 -400 800 -420 {}
-N 800 -340 800 -325 {}
-N 800 -325 800 -310 {}
-N 800 -280 800 -250 {}
-N 800 -250 800 -230 {}
-N 760 -450 760 -370 {}
-N 760 -370 760 -280 {}
-N 800 -325 880 -325 {}
-N 880 -660 880 -575 {}
-N 880 -575 880 -540 {}
-N 880 -540 880 -470 {}
-N 880 -660 1060 -660 {}
-N 880 -540 900 -540 {}
-N 880 -470 1060 -470 {}
-N 1100 -660 1100 -690 {}
-N 1100 -690 1100 -710 {}
-N 1100 -630 1100 -615 {}
-N 1100 -615 1100 -600 {}
-N 940 -615 1100 -615 {}
-N 940 -570 940 -615 {}
-N 1100 -570 1160 -570 {}
-N 1100 -540 1100 -520 {}
-N 1100 -520 1100 -500 {}
-N 1100 -520 1320 -520 {}
-N 1320 -520 1320 -500 {}
-N 1320 -520 1420 -520 {}
-N 1100 -470 1100 -440 {}
-N 1100 -440 1100 -420 {}
-N 1320 -470 1320 -440 {}
-N 1320 -440 1320 -420 {}
-N 940 -540 940 -510 {}
-N 940 -510 940 -490 {}
-N 880 -340 880 -325 {}
-N 880 -325 880 -220 {}
-N 880 -220 880 -150 {}
-N 880 -340 1060 -340 {}
-N 880 -220 900 -220 {}
-N 880 -150 1060 -150 {}
-N 1100 -340 1100 -370 {}
-N 1100 -370 1100 -390 {}
-N 1100 -310 1100 -295 {}
-N 1100 -295 1100 -280 {}
-N 940 -295 1100 -295 {}
-N 940 -250 940 -295 {}
-N 1100 -250 1160 -250 {}
-N 1100 -220 1100 -200 {}
-N 1100 -200 1100 -180 {}
-N 1100 -200 1320 -200 {}
-N 1320 -200 1320 -180 {}
-N 1320 -200 1420 -200 {}
-N 1100 -150 1100 -120 {}
-N 1100 -120 1100 -100 {}
-N 1320 -150 1320 -120 {}
-N 1320 -120 1320 -100 {}
-N 940 -220 940 -190 {}
-N 940 -190 940 -170 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 80 -280 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1180 -300 0 0 {name=MA1 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 -300 0 1 {name=MA2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 -280 0 1 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 230 -160 0 0 {name=M5 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 -400 0 1 {name=M6 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 -400 0 0 {name=M7 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 -530 2 0 {name=M8 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 -530 2 1 {name=M9 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -160 -530 2 1 {name=M10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 -530 2 0 {name=M11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -160 -370 2 1 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 -370 2 0 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -370 2 1 {name=MIP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 -280 0 0 {name=MIN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -620 2 1 {name=MIP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 -530 0 0 {name=MIN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -660 2 1 {name=MLP1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -570 2 1 {name=MLP2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -470 0 0 {name=MLN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 -470 0 1 {name=MLN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -340 2 1 {name=MLP3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -250 2 1 {name=MLP4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -150 0 0 {name=MLN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 -150 0 1 {name=MLN4 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -680 -300 0 0 {name=MB1 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -300 0 1 {name=MB2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1060 -180 0 0 {name=MTA l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -560 -180 0 0 {name=MTB l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -810 -530 2 1 {name=MLP l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1180 -530 2 1 {name=MLN l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -1100 -300 0 1 {name=l1 lab=avss}
-C {lab_pin.sym} -980 -300 0 0 {name=l2 lab=avss}
-C {lab_pin.sym} -600 -300 0 1 {name=l3 lab=avss}
-C {lab_pin.sym} -480 -300 0 0 {name=l4 lab=avss}
-C {lab_pin.sym} -580 -180 0 0 {name=l5 lab=vb}
-C {lab_pin.sym} -180 -530 0 0 {name=l6 lab=clk}
-C {lab_pin.sym} -180 -370 0 0 {name=l7 lab=clk}
-C {lab_pin.sym} 680 -530 0 1 {name=l8 lab=clk}
-C {lab_pin.sym} 680 -370 0 1 {name=l9 lab=clk}
-C {lab_pin.sym} -140 -420 0 1 {name=l10 lab=avdd}
-C {lab_pin.sym} 640 -420 0 0 {name=l11 lab=avdd}
-C {lab_pin.sym} 20 -400 0 0 {name=l12 lab=avss}
-C {lab_pin.sym} 480 -400 0 1 {name=l13 lab=avss}
-C {lab_pin.sym} 160 -280 0 1 {name=l14 lab=avss}
-C {lab_pin.sym} 340 -280 0 0 {name=l15 lab=avss}
-C {lab_pin.sym} 250 -100 0 0 {name=l16 lab=avss}
-C {lab_pin.sym} 800 -670 0 1 {name=l17 lab=avdd}
-C {lab_pin.sym} 800 -480 0 1 {name=l18 lab=avss}
-C {lab_pin.sym} 800 -420 0 1 {name=l19 lab=avdd}
-C {lab_pin.sym} 800 -230 0 1 {name=l20 lab=avss}
-C {lab_pin.sym} 1100 -710 0 1 {name=l21 lab=avdd}
-C {lab_pin.sym} 1160 -570 0 1 {name=l22 lab=avdd}
-C {lab_pin.sym} 1060 -570 0 0 {name=l23 lab=qb}
-C {lab_pin.sym} 1100 -420 0 1 {name=l24 lab=avss}
-C {lab_pin.sym} 1360 -470 0 1 {name=l25 lab=qb}
-C {lab_pin.sym} 1320 -420 0 0 {name=l26 lab=avss}
-C {lab_pin.sym} 940 -490 0 0 {name=l27 lab=avss}
-C {lab_pin.sym} 1100 -390 0 1 {name=l28 lab=avdd}
-C {lab_pin.sym} 1160 -250 0 1 {name=l29 lab=avdd}
-C {lab_pin.sym} 1060 -250 0 0 {name=l30 lab=q}
-C {lab_pin.sym} 1100 -100 0 1 {name=l31 lab=avss}
-C {lab_pin.sym} 1360 -150 0 1 {name=l32 lab=q}
-C {lab_pin.sym} 1320 -100 0 0 {name=l33 lab=avss}
-C {lab_pin.sym} 940 -170 0 0 {name=l34 lab=avss}
-C {ipin.sym} -1220 -300 0 0 {name=p1 lab=inp}
-C {ipin.sym} -720 -300 0 0 {name=p2 lab=inn}
-C {ipin.sym} -860 -300 0 1 {name=p3 lab=refp}
-C {ipin.sym} -360 -300 0 1 {name=p4 lab=refn}
-C {ipin.sym} 190 -160 0 0 {name=p5 lab=clk}
-C {ipin.sym} -1100 -180 0 0 {name=p10 lab=vb}
-C {opin.sym} 1420 -520 0 0 {name=p6 lab=q}
-C {opin.sym} 1420 -200 0 0 {name=p7 lab=qb}
-C {iopin.sym} -1240 -560 0 1 {name=p8 lab=avdd}
-C {iopin.sym} -1220 -150 0 1 {name=p9 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 -540 0 0 {name=MKQ l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 -220 0 0 {name=MKQB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Preamplifier} -1200 -900 0 0 0.4 0.4 {}
+T {StrongARM} -200 -900 0 0 0.4 0.4 {}
+T {Latch} 700 -900 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1200 -500 0 0 {name=MA1 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1180 -530 0 0 {name=l1 lab=ln}
+C {lab_pin.sym} -1220 -500 0 1 {name=l2 lab=inp}
+C {lab_pin.sym} -1180 -470 0 0 {name=l3 lab=ta}
+C {lab_pin.sym} -1180 -500 0 0 {name=l4 lab=avss}
+T {16u/0.5u preamplifier quad: about 2.5 mV Vt sigma each} -1140 -490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1200 -300 0 0 {name=MA2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1180 -330 0 0 {name=l5 lab=lp}
+C {lab_pin.sym} -1220 -300 0 1 {name=l6 lab=refp}
+C {lab_pin.sym} -1180 -270 0 0 {name=l7 lab=ta}
+C {lab_pin.sym} -1180 -300 0 0 {name=l8 lab=avss}
+T {matches MA1} -1140 -290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 -500 0 0 {name=MB1 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 -530 0 0 {name=l9 lab=lp}
+C {lab_pin.sym} -920 -500 0 1 {name=l10 lab=inn}
+C {lab_pin.sym} -880 -470 0 0 {name=l11 lab=tb}
+C {lab_pin.sym} -880 -500 0 0 {name=l12 lab=avss}
+T {matches MA1} -840 -490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 -300 0 0 {name=MB2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 -330 0 0 {name=l13 lab=ln}
+C {lab_pin.sym} -920 -300 0 1 {name=l14 lab=refn}
+C {lab_pin.sym} -880 -270 0 0 {name=l15 lab=tb}
+C {lab_pin.sym} -880 -300 0 0 {name=l16 lab=avss}
+T {matches MA1} -840 -290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1200 -100 0 0 {name=MTA l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1180 -130 0 0 {name=l17 lab=ta}
+C {lab_pin.sym} -1220 -100 0 1 {name=l18 lab=vb}
+C {lab_pin.sym} -1180 -70 0 0 {name=l19 lab=avss}
+C {lab_pin.sym} -1180 -100 0 0 {name=l20 lab=avss}
+T {0.5u/40u on vb = AVDD/2: about 0.5 uA at tt} -1140 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 -100 0 0 {name=MTB l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 -130 0 0 {name=l21 lab=tb}
+C {lab_pin.sym} -920 -100 0 1 {name=l22 lab=vb}
+C {lab_pin.sym} -880 -70 0 0 {name=l23 lab=avss}
+C {lab_pin.sym} -880 -100 0 0 {name=l24 lab=avss}
+T {matches MTA} -840 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -1200 -700 0 0 {name=RLP w=0.5u l=770u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1200 -730 0 0 {name=l25 lab=avdd}
+C {lab_pin.sym} -1200 -670 0 0 {name=l26 lab=lp}
+T {about 400 kohm: lp sits about 0.25 V below AVDD at tt, a gain of about 3 near a threshold} -1140 -690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -900 -700 0 0 {name=RLN w=0.5u l=770u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -730 0 0 {name=l27 lab=avdd}
+C {lab_pin.sym} -900 -670 0 0 {name=l28 lab=ln}
+T {matches RLP} -840 -690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -300 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 -330 0 0 {name=l29 lab=dp}
+C {lab_pin.sym} -220 -300 0 1 {name=l30 lab=lp}
+C {lab_pin.sym} -180 -270 0 0 {name=l31 lab=tail}
+C {lab_pin.sym} -180 -300 0 0 {name=l32 lab=avss}
+T {4u/0.5u latch pair: small load on lp and ln, its offset divided by the preamplifier gain} -140 -290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -300 0 0 {name=M2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -330 0 0 {name=l33 lab=dn}
+C {lab_pin.sym} 80 -300 0 1 {name=l34 lab=ln}
+C {lab_pin.sym} 120 -270 0 0 {name=l35 lab=tail}
+C {lab_pin.sym} 120 -300 0 0 {name=l36 lab=avss}
+T {matches M1} 160 -290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -50 -100 0 0 {name=M3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -30 -130 0 0 {name=l37 lab=tail}
+C {lab_pin.sym} -70 -100 0 1 {name=l38 lab=clk}
+C {lab_pin.sym} -30 -70 0 0 {name=l39 lab=avss}
+C {lab_pin.sym} -30 -100 0 0 {name=l40 lab=avss}
+T {tail: strong enough for a decision within a nanosecond} 10 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -500 0 0 {name=M4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 -530 0 0 {name=l41 lab=sp}
+C {lab_pin.sym} -220 -500 0 1 {name=l42 lab=sn}
+C {lab_pin.sym} -180 -470 0 0 {name=l43 lab=dp}
+C {lab_pin.sym} -180 -500 0 0 {name=l44 lab=avss}
+T {regenerative pair} -140 -490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -500 0 0 {name=M5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -530 0 0 {name=l45 lab=sn}
+C {lab_pin.sym} 80 -500 0 1 {name=l46 lab=sp}
+C {lab_pin.sym} 120 -470 0 0 {name=l47 lab=dn}
+C {lab_pin.sym} 120 -500 0 0 {name=l48 lab=avss}
+T {regenerative pair} 160 -490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -700 0 0 {name=M6 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 -730 0 0 {name=l49 lab=avdd}
+C {lab_pin.sym} -220 -700 0 1 {name=l50 lab=sn}
+C {lab_pin.sym} -180 -670 0 0 {name=l51 lab=sp}
+C {lab_pin.sym} -180 -700 0 0 {name=l52 lab=avdd}
+T {regenerative pair, pmos} -140 -690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -700 0 0 {name=M7 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -730 0 0 {name=l53 lab=avdd}
+C {lab_pin.sym} 80 -700 0 1 {name=l54 lab=sp}
+C {lab_pin.sym} 120 -670 0 0 {name=l55 lab=sn}
+C {lab_pin.sym} 120 -700 0 0 {name=l56 lab=avdd}
+T {regenerative pair, pmos} 160 -690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -700 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -730 0 0 {name=l57 lab=avdd}
+C {lab_pin.sym} 380 -700 0 1 {name=l58 lab=clk}
+C {lab_pin.sym} 420 -670 0 0 {name=l59 lab=sp}
+C {lab_pin.sym} 420 -700 0 0 {name=l60 lab=avdd}
+T {precharge of sp only: M4 brings dp up behind it to a Vt below AVDD} 460 -690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -500 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -530 0 0 {name=l61 lab=avdd}
+C {lab_pin.sym} 380 -500 0 1 {name=l62 lab=clk}
+C {lab_pin.sym} 420 -470 0 0 {name=l63 lab=sn}
+C {lab_pin.sym} 420 -500 0 0 {name=l64 lab=avdd}
+T {precharge of sn} 460 -490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -700 0 0 {name=MSP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -730 0 0 {name=l65 lab=avdd}
+C {lab_pin.sym} 680 -700 0 1 {name=l66 lab=sp}
+C {lab_pin.sym} 720 -670 0 0 {name=l67 lab=s}
+C {lab_pin.sym} 720 -700 0 0 {name=l68 lab=avdd}
+T {inverters keep the latch's state off sp and sn, so both see the same load} 760 -690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -500 0 0 {name=MSN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -530 0 0 {name=l69 lab=s}
+C {lab_pin.sym} 680 -500 0 1 {name=l70 lab=sp}
+C {lab_pin.sym} 720 -470 0 0 {name=l71 lab=avss}
+C {lab_pin.sym} 720 -500 0 0 {name=l72 lab=avss}
+T {inverter on sp} 760 -490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MRP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -330 0 0 {name=l73 lab=avdd}
+C {lab_pin.sym} 680 -300 0 1 {name=l74 lab=sn}
+C {lab_pin.sym} 720 -270 0 0 {name=l75 lab=r}
+C {lab_pin.sym} 720 -300 0 0 {name=l76 lab=avdd}
+T {inverter on sn} 760 -290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -100 0 0 {name=MRN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -130 0 0 {name=l77 lab=r}
+C {lab_pin.sym} 680 -100 0 1 {name=l78 lab=sn}
+C {lab_pin.sym} 720 -70 0 0 {name=l79 lab=avss}
+C {lab_pin.sym} 720 -100 0 0 {name=l80 lab=avss}
+T {inverter on sn} 760 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -700 0 0 {name=MQP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -730 0 0 {name=l81 lab=avdd}
+C {lab_pin.sym} 1080 -700 0 1 {name=l82 lab=qb}
+C {lab_pin.sym} 1120 -670 0 0 {name=l83 lab=q}
+C {lab_pin.sym} 1120 -700 0 0 {name=l84 lab=avdd}
+T {1u pmos of the latch: MSET and MRES, twice as wide and nmos, overpower it} 1160 -690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -500 0 0 {name=MQN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -530 0 0 {name=l85 lab=q}
+C {lab_pin.sym} 1080 -500 0 1 {name=l86 lab=qb}
+C {lab_pin.sym} 1120 -470 0 0 {name=l87 lab=avss}
+C {lab_pin.sym} 1120 -500 0 0 {name=l88 lab=avss}
+T {latch inverter} 1160 -490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -700 0 0 {name=MQBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -730 0 0 {name=l89 lab=avdd}
+C {lab_pin.sym} 1380 -700 0 1 {name=l90 lab=q}
+C {lab_pin.sym} 1420 -670 0 0 {name=l91 lab=qb}
+C {lab_pin.sym} 1420 -700 0 0 {name=l92 lab=avdd}
+T {matches MQP} 1460 -690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -500 0 0 {name=MQBN l=0.45u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -530 0 0 {name=l93 lab=qb}
+C {lab_pin.sym} 1380 -500 0 1 {name=l94 lab=q}
+C {lab_pin.sym} 1420 -470 0 0 {name=l95 lab=avss}
+C {lab_pin.sym} 1420 -500 0 0 {name=l96 lab=avss}
+T {half again MQN: the latch powers up with qb low rather than balanced} 1460 -490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=MRES l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -330 0 0 {name=l97 lab=q}
+C {lab_pin.sym} 1080 -300 0 1 {name=l98 lab=r}
+C {lab_pin.sym} 1120 -270 0 0 {name=l99 lab=avss}
+C {lab_pin.sym} 1120 -300 0 0 {name=l100 lab=avss}
+T {reset pulls q low} 1160 -290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -300 0 0 {name=MSET l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -330 0 0 {name=l101 lab=qb}
+C {lab_pin.sym} 1380 -300 0 1 {name=l102 lab=s}
+C {lab_pin.sym} 1420 -270 0 0 {name=l103 lab=avss}
+C {lab_pin.sym} 1420 -300 0 0 {name=l104 lab=avss}
+T {set pulls qb low} 1460 -290 0 0 0.15 0.15 {}
+T {Preamplifier and StrongARM: lp rises above ln when inp - inn exceeds refp - refn, then sp falls and sets q} -1200 60 0 0 0.2 0.2 {}
+T {The preamplifier draws a constant current, so y2 and the taps see the same load before and during a decision, and the latch's kick stops at lp and ln} -1200 90 0 0 0.2 0.2 {}
+T {Each preamplifier pair sets a y2 line against a tap, so near a threshold its input is only the difference of common modes, which the two pairs cancel} -1200 120 0 0 0.2 0.2 {}
+T {s and r are both low in precharge and never both high after a decision, so the latch never holds q and qb high together} -1200 150 0 0 0.2 0.2 {}
+C {ipin.sym} -1500 -900 0 0 {name=p1 lab=inp}
+C {ipin.sym} -1500 -880 0 0 {name=p2 lab=inn}
+C {ipin.sym} -1500 -860 0 0 {name=p3 lab=refp}
+C {ipin.sym} -1500 -840 0 0 {name=p4 lab=refn}
+C {ipin.sym} -1500 -820 0 0 {name=p5 lab=clk}
+C {ipin.sym} -1500 -800 0 0 {name=p6 lab=vb}
+C {opin.sym} -1500 -780 0 0 {name=p7 lab=q}
+C {opin.sym} -1500 -760 0 0 {name=p8 lab=qb}
+C {iopin.sym} -1500 -740 0 0 {name=p9 lab=avdd}
+C {iopin.sym} -1500 -720 0 0 {name=p10 lab=avss}

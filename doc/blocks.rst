@@ -42,10 +42,10 @@ ota2         (as ota1)                                                 the same 
 dacdrv       q qb en hi hib lo lob avdd avss                           hi = q and en, lo = qb and en; en is the
                                                                        clock generator's dacen
 strongarm    inp inn refp refn clk vb q qb avdd avss                   q high when inp - inn > refp - refn:
-                                                                       a preamplifier (tails biased from vb)
-                                                                       isolates the reference pair from the
-                                                                       latch, which evaluates while clk is high
-                                                                       and is held by keepers and a NAND latch
+                                                                       a resistor-loaded preamplifier (tails
+                                                                       biased from vb) isolates the reference
+                                                                       pair from the StrongARM, which evaluates
+                                                                       while clk is high into a ratioed SR latch
 ladder       t7p t5p t3p t1p mid t1n t3n t5n t7n avdd avss             rppd string, tap tkp = mid + k x 12.5 mV and
                                                                        tkn = mid - k x 12.5 mV at 3.3 V, mid = avdd/2
 clkgen       clk rstin ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp     level shifter, non-overlapping phases,
@@ -97,7 +97,26 @@ open the loop between them.
 highest, so the thermometer count is the number of ``q`` that are high. The
 sign of each signal is in the polarity table.
 
-The DAC driver relies on timing for break-before-make (through ``dacen``). The comparators decide
-within about a nanosecond of the fall of ``ph1`` and ``ph2d`` rises at least
-7 ns later, so ``q`` and ``qb`` are settled and complementary before either
-side of a unit can connect, and ``ph2d`` falls first at the end of phase 2.
+Each comparator is a preamplifier, a StrongARM and an SR latch, 25 MOS in
+all. The preamplifier has two pairs, each setting one y2 line against one tap
+(``inp`` against ``refp`` and ``inn`` against ``refn``), with rppd loads of
+about 400 kohm and a constant current of about 1 uA. y2 and the taps
+therefore see the same load before and during a decision, and the
+StrongARM's kick stops at the preamplifier outputs. The StrongARM precharges
+only its outputs, and its inner nodes follow to a threshold below AVDD. An
+inverter on each output drives one nmos of a ratioed latch, so the latch
+state never loads the StrongARM. Both inverter outputs are low in precharge
+and at most one is high after a decision, so the latch never holds ``q`` and
+``qb`` high together.
+
+The DAC driver is a NAND2 and an inverter a side, 12 MOS. ``hib`` is
+NAND(``dacen``, ``q``) and drives the tgate pmos gates, and ``hi`` follows
+through the inverter to the nmos gates (``lob`` and ``lo`` likewise from
+``qb``). Break-before-make rests on timing through ``dacen``. The
+comparators decide within about a nanosecond of the fall of ``ph1`` and
+``ph2d`` rises at least 7 ns later, so ``q`` and ``qb`` are settled and
+complementary before either side of a unit can connect, and ``ph2d`` falls
+first at the end of phase 2. A late flip still opens the old side first,
+because the latch moves one output before the other and each side opens
+through a single device. The driver has no reset input. ``dacen`` follows
+``ph2d`` through ``rst`` and the latches keep one state while ``cmp`` is low.
