@@ -43,21 +43,21 @@ C {lab_pin.sym} -920 -100 0 1 {name=l22 lab=vb}
 C {lab_pin.sym} -880 -70 0 0 {name=l23 lab=avss}
 C {lab_pin.sym} -880 -100 0 0 {name=l24 lab=avss}
 T {matches MTA} -840 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -1200 -700 0 0 {name=RLP w=0.5u l=770u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1200 -700 0 0 {name=RLP w=0.5u l=1540u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1200 -730 0 0 {name=l25 lab=avdd}
 C {lab_pin.sym} -1200 -670 0 0 {name=l26 lab=lp}
-T {about 400 kohm: lp sits about 0.25 V below AVDD at tt, a gain of about 3 near a threshold} -1140 -690 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -900 -700 0 0 {name=RLN w=0.5u l=770u model=rppd body=avss spiceprefix=X b=0 m=1}
+T {about 800 kohm: lp sits about 0.5 V below AVDD at tt, a gain of about 6, so the latch pair counts a sixth} -1140 -690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -900 -700 0 0 {name=RLN w=0.5u l=1540u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -900 -730 0 0 {name=l27 lab=avdd}
 C {lab_pin.sym} -900 -670 0 0 {name=l28 lab=ln}
 T {matches RLP} -840 -690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -300 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -300 0 0 {name=M1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 0 {name=l29 lab=dp}
 C {lab_pin.sym} -220 -300 0 1 {name=l30 lab=lp}
 C {lab_pin.sym} -180 -270 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} -180 -300 0 0 {name=l32 lab=avss}
-T {4u/0.5u latch pair: small load on lp and ln, its offset divided by the preamplifier gain} -140 -290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -300 0 0 {name=M2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8u/1u latch pair: without precharge of dp and dn its offset counts, so it is four times the area of the old pair} -140 -290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -300 0 0 {name=M2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l33 lab=dn}
 C {lab_pin.sym} 80 -300 0 1 {name=l34 lab=ln}
 C {lab_pin.sym} 120 -270 0 0 {name=l35 lab=tail}

@@ -100,7 +100,7 @@ sign of each signal is in the polarity table.
 Each comparator is a preamplifier, a StrongARM and an SR latch, 25 MOS in
 all. The preamplifier has two pairs, each setting one y2 line against one tap
 (``inp`` against ``refp`` and ``inn`` against ``refn``), with rppd loads of
-about 400 kohm and a constant current of about 1 uA. y2 and the taps
+about 800 kohm and a constant current of about 1 uA. y2 and the taps
 therefore see the same load before and during a decision, and the
 StrongARM's kick stops at the preamplifier outputs. The StrongARM precharges
 only its outputs, and its inner nodes follow to a threshold below AVDD. An
