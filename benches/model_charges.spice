@@ -10,7 +10,7 @@
 xint1 vip vin vrefp vrefn vcmi y1p y1n y1p y1n
 + hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
 + ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ib1 avdd 0 int1
-xbias vcmi ib1 ib2 rst rstb avdd 0 bias
+xbias vcmi ib1 ib2 avdd 0 bias
 xint2 vip vin y1p y1n y2p y2n y2p y2n vmid ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb ib2 avdd 0 int2
 xquant y2p y2n 0 0 c1 c2 c3 c4 c5 c6 c7 c8
 + khi1 khib1 klo1 klob1 khi2 khib2 klo2 klob2 khi3 khib3 klo3 klob3 khi4 khib4 klo4 klob4 khi5 khib5 klo5 klob5 khi6 khib6 klo6 klob6 khi7 khib7 klo7 klob7 khi8 khib8 klo8 klob8
@@ -42,10 +42,9 @@ xdrv6 q6 qb6 dacen hi6 hib6 lo6 lob6 avdd 0 dacdrv
 xdrv7 q7 qb7 dacen hi7 hib7 lo7 lob7 avdd 0 dacdrv
 xdrv8 q8 qb8 dacen hi8 hib8 lo8 lob8 avdd 0 dacdrv
 
-* RST from the operating point until 10 ns. In reset the OTAs' outputs are shorted to VCMI and
-* the ladder centre. The bias cell's reset divider holds VCMI, but the ladder centre is pulled
-* away from its level, so the operating point holds both there (.ic), and the short reset after
-* it leaves them close.
+* RST from the operating point until 10 ns. In reset each OTA's reset amplifier holds its outputs'
+* mean near VCMI or the ladder centre. The operating point holds both lines at their levels (.ic),
+* and the short reset after it leaves them close.
 vrst rsts 0 pwl(0 {vdd} 10n {vdd} 11n 0)
 vrstb rstbs 0 pwl(0 0 10n 0 11n {vdd})
 .ic v(vcmi)={4*vdd/11} v(vmid)={vdd/2}

@@ -4,13 +4,9 @@
 vdd avdd0 0 {vdd}
 rdd avdd0 avdd 1
 vhi hi 0 {vdd}
-* The bias cell's reset divider is on, with its ends set near the rails, because with the
-* divider off, or on without them, the operating point failed at some seeds (note 79). It moves
-* VCMI by 2.2 mV at most.
-xbias vcmi ib1 ib2 avdd 0 avdd 0 bias
+xbias vcmi ib1 ib2 avdd 0 bias
 xdcm vcmi 0 cap_cmim w=81.6u l=81.6u
 .nodeset v(xbias.nb)=1.0 v(xbias.pb)={vdd-1.3} v(vcmi)={4*vdd/11} v(ib1)={vdd-1.3} v(ib2)={vdd-1.3}
-.nodeset v(xbias.htop)={vdd} v(xbias.hbot)=0
 * the open-loop outputs start at their common-mode targets, or the operating point fails at some seeds
 .nodeset v(o1p)={4*vdd/11} v(o1n)={4*vdd/11} v(o2p)={vdd/2} v(o2n)={vdd/2}
 

@@ -12,7 +12,7 @@ xint1 vip vin vrefp vrefn vcmi y1p y1n o1p o1n
 + 0 avdd avdd 0 0 avdd avdd 0 0 avdd ib1 avdd 0 int1
 
 * bias, with VCMI decoupled as in the modulator, and OTA2 in reset as the load of ib2
-xbias vcmi ib1 ib2 0 avdd avdd 0 bias
+xbias vcmi ib1 ib2 avdd 0 bias
 xdcm vcmi 0 cap_cmim w=81.6u l=81.6u
 xota2 vcmi vcmi o2p o2n vcmi ib2 0 avdd 0 avdd 0 avdd avdd 0 ota2
 .nodeset v(xbias.nb)=1.0 v(xbias.pb)={vdd-1.3}

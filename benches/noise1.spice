@@ -4,7 +4,7 @@
 * die, and OTA2's input diode, the load of ib2, as its own cell in reset
 vdd avdd0 0 {vdd}
 rdd avdd0 avdd 1
-xbias vcm ibias ib2 0 avdd avdd 0 bias
+xbias vcm ibias ib2 avdd 0 bias
 xccm vcm 0 cap_cmim w=81.6u l=81.6u
 xota2 vcm vcm o2p o2n vcm ib2 0 avdd 0 avdd 0 avdd avdd 0 ota2
 .nodeset v(xbias.nb)=1.0 v(xbias.pb)={vdd-1.3} v(vcm)={4*vdd/11} v(ibias)={vdd-1.3}

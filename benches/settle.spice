@@ -16,7 +16,7 @@ vrefp refps 0 1.225
 vrefn refns 0 1.175
 rrefp refps vrefp 100
 rrefn refns vrefn 100
-xbias vcmi ib1 ib2 rst rstb avdd 0 bias
+xbias vcmi ib1 ib2 avdd 0 bias
 xccm vcmi 0 cap_cmim w=81.65u l=81.65u
 .nodeset v(vcmi)={4*vdd/11} v(ib1)={vdd-1.3} v(ib2)={vdd-1.3}
 
@@ -74,7 +74,7 @@ xquant y2p y2n cmp dacen c1 c2 c3 c4 c5 c6 c7 c8
 + vmid avdd 0 quantizer
 xdmid vmid 0 cap_cmim w=81.6u l=81.6u
 
-.save v(y1p) v(y1n) v(ph2) v(y2p) v(y2n)
+.save v(y1p) v(y1n) v(ph2) v(y2p) v(y2n) v(vcmi) i(vavdd)
 .tran 0.1n {5*period} 0 0.5n
 
 .control
@@ -91,6 +91,15 @@ let error = abs(y1 - y1_final) - band
 meas tran t_in when error=0 cross=last from=4.4025e-6 to=4.872e-6
 let t_settle_ns = 1e9*(t_in - t_ph2)
 let step_mv = 1e3*(y1_final - y1_start)
-print t_settle_ns step_mv
+
+* AVDD current over the second clock of reset, and y1's common mode and VCMI at the release
+meas tran iavdd avg i(vavdd) from=0.9765625e-6 to=1.953125e-6
+let reset_ua = -1e6*iavdd
+let y1cm = (v(y1p) + v(y1n))/2
+meas tran y1cm_rst find y1cm at=1.943e-6
+meas tran vcmi_rst find v(vcmi) at=1.943e-6
+meas tran y1cm_run find y1cm at=4.396e-6
+meas tran vcmi_run find v(vcmi) at=4.396e-6
+print t_settle_ns step_mv reset_ua
 .endc
 .end

@@ -7,7 +7,7 @@ rsup sup avdd 1
 vfull full 0 {vdd}
 
 * the bias cell in reset, as while RST is held at power-up
-xdut vcmi ib1 ib2 avdd 0 avdd 0 bias
+xdut vcmi ib1 ib2 avdd 0 bias
 
 * both OTAs as the bias loads, held in reset with their inputs on vcmi
 vsense1 ld1 ib1 0

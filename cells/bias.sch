@@ -159,53 +159,3 @@ C {opin.sym} 560 -300 0 0 {name=p2 lab=ib1}
 C {opin.sym} 820 -300 0 0 {name=p3 lab=ib2}
 C {iopin.sym} -800 -400 0 1 {name=p4 lab=avdd}
 C {iopin.sym} -800 0 0 1 {name=p5 lab=avss}
-T {Reset helper} 1760 -580 0 0 0.4 0.4 {}
-T {RH1-11: 2u/6.64u, about 860 ohm each, a fiftieth of RD1-11 with the same tap. While RST is high they hold vcmi near 4/11 avdd against the current of the OTAs' reset switches (2.2 kohm source): at ss_cold, with the first switch sizes, 6 mV low at the operating point and 20 mV low after 16 clocked reset clocks, against 400 mV low without them. 330 uA at tt, 275 to 400 uA over the corners; nothing after the release} 1760 -550 0 0 0.2 0.2 {}
-T {MHP 64u/0.45u and MHN 28u/0.45u: about 80 and 50 ohm at tt, close to the 7 to 4 of the segments above and below the tap, so the tap sits within 2.2 mV of the main divider's over the corners} 1760 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 -370 0 0 {name=RH1 w=2u l=6.64u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -400 0 0 {name=l100 lab=htop}
-C {lab_pin.sym} 1800 -340 0 0 {name=l101 lab=h1}
-C {sg13g2_pr/rppd.sym} 1800 -290 0 0 {name=RH2 w=2u l=6.64u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -320 0 0 {name=l102 lab=h1}
-C {lab_pin.sym} 1800 -260 0 0 {name=l103 lab=h2}
-C {sg13g2_pr/rppd.sym} 1800 -210 0 0 {name=RH3 w=2u l=6.64u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -240 0 0 {name=l104 lab=h2}
-C {lab_pin.sym} 1800 -180 0 0 {name=l105 lab=h3}
-C {sg13g2_pr/rppd.sym} 1800 -130 0 0 {name=RH4 w=2u l=6.64u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -160 0 0 {name=l106 lab=h3}
-C {lab_pin.sym} 1800 -100 0 0 {name=l107 lab=h4}
-C {sg13g2_pr/rppd.sym} 1800 -50 0 0 {name=RH5 w=2u l=6.64u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -80 0 0 {name=l108 lab=h4}
-C {lab_pin.sym} 1800 -20 0 0 {name=l109 lab=h5}
-C {sg13g2_pr/rppd.sym} 1800 30 0 0 {name=RH6 w=2u l=6.64u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 0 0 0 {name=l110 lab=h5}
-C {lab_pin.sym} 1800 60 0 0 {name=l111 lab=h6}
-C {sg13g2_pr/rppd.sym} 1800 110 0 0 {name=RH7 w=2u l=6.64u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 80 0 0 {name=l112 lab=h6}
-C {lab_pin.sym} 1800 140 0 0 {name=l113 lab=vcmi}
-C {sg13g2_pr/rppd.sym} 1800 190 0 0 {name=RH8 w=2u l=6.64u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 160 0 0 {name=l114 lab=vcmi}
-C {lab_pin.sym} 1800 220 0 0 {name=l115 lab=h8}
-C {sg13g2_pr/rppd.sym} 1800 270 0 0 {name=RH9 w=2u l=6.64u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 240 0 0 {name=l116 lab=h8}
-C {lab_pin.sym} 1800 300 0 0 {name=l117 lab=h9}
-C {sg13g2_pr/rppd.sym} 1800 350 0 0 {name=RH10 w=2u l=6.64u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 320 0 0 {name=l118 lab=h9}
-C {lab_pin.sym} 1800 380 0 0 {name=l119 lab=h10}
-C {sg13g2_pr/rppd.sym} 1800 430 0 0 {name=RH11 w=2u l=6.64u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 400 0 0 {name=l120 lab=h10}
-C {lab_pin.sym} 1800 460 0 0 {name=l121 lab=hbot}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -470 0 0 {name=MHP l=0.45u w=64u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 -470 0 0 {name=l122 lab=rstb}
-C {lab_pin.sym} 1980 -500 0 1 {name=l123 lab=avdd}
-C {lab_pin.sym} 1980 -440 0 1 {name=l124 lab=htop}
-N 1980 -470 2020 -470 {}
-C {lab_pin.sym} 2020 -470 0 1 {name=l125 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1960 560 0 0 {name=MHN l=0.45u w=28u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 560 0 0 {name=l126 lab=rst}
-C {lab_pin.sym} 1980 530 0 1 {name=l127 lab=hbot}
-C {lab_pin.sym} 1980 590 0 1 {name=l128 lab=avss}
-N 1980 560 2020 560 {}
-C {lab_pin.sym} 2020 560 0 1 {name=l129 lab=avss}
-C {ipin.sym} -800 160 0 0 {name=p6 lab=rst}
-C {ipin.sym} -800 180 0 0 {name=p7 lab=rstb}

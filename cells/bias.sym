@@ -17,10 +17,6 @@ B 5 -62.5 17.5 -57.5 22.5 {name=ib1 dir=out}
 T {ib1} -55 15 0 0 0.15 0.15 {}
 B 5 -62.5 37.5 -57.5 42.5 {name=ib2 dir=out}
 T {ib2} -55 35 0 0 0.15 0.15 {}
-B 5 -62.5 57.5 -57.5 62.5 {name=rst dir=in}
-T {rst} -55 55 0 0 0.15 0.15 {}
-B 5 57.5 57.5 62.5 62.5 {name=rstb dir=in}
-T {rstb} 55 55 0 1 0.15 0.15 {}
 B 5 57.5 -2.5 62.5 2.5 {name=avdd dir=inout}
 T {avdd} 55 -5 0 1 0.15 0.15 {}
 B 5 57.5 17.5 62.5 22.5 {name=avss dir=inout}

@@ -19,17 +19,22 @@ T {120u/4u, 15 units: 150 uA fixed tail, long for output resistance} -40 -980 0 
 T {15u/1u: 30 uA CMFB share of the tail, short for gm, its noise is common mode} -40 -960 0 0 0.2 0.2 {}
 T {2600u/1u: 2600 um2 for flicker, 1.7 mS at 110 uA ss_hot; 1u, as 0.5u doubles the offset; bulk on tail against supply ripple} -240 -585 0 0 0.2 0.2 {}
 T {each input about 5 pF at the virtual ground} -240 -565 0 0 0.2 0.2 {}
-T {160u/12u in 40 fingers as wide as the unit: 100 uA top sources, over half the sink current; long and low gm for flicker} -420 -880 0 1 0.2 0.2 {}
+T {144u/12u in 36 fingers as wide as the unit: 90 uA top sources, half the sink current; long and low gm for flicker} -420 -880 0 1 0.2 0.2 {}
 T {50u/0.45u: 100 uA, minimum length, only sets output resistance} -420 -790 0 1 0.2 0.2 {}
 T {200u/0.45u: 100 uA, wide and minimum length for gm at the folding node, which the wide input pair loads} -420 -670 0 1 0.2 0.2 {}
-T {152u/24u in 76 fingers as wide as the unit: 190 uA, more than the 180 uA tail, so a fully steered pair leaves the cascode on; long for low flicker} -420 -520 0 1 0.2 0.2 {}
+T {144u/24u in 72 fingers as wide as the unit: 180 uA, the whole tail, so a fully steered pair leaves the cascode on; long for low flicker} -420 -520 0 1 0.2 0.2 {}
 T {Switched-capacitor CMFB} -100 -320 0 0 0.4 0.4 {}
 T {11.5u x 11.5u, 200 fF: CMFB sense, small beside the 7 pF load} -100 -220 0 0 0.2 0.2 {}
 T {1u/3.6u, 1k: splits the CMFB node so the loop benches can open it} -100 110 0 0 0.2 0.2 {}
 T {8.2u x 8.2u, 100 fF: CMFB refresh, half of Cc} 1460 -110 0 0 0.2 0.2 {}
 T {1u/0.45u: small CMFB switch, fF capacitors} 1460 30 0 0 0.2 0.2 {}
 T {2u/0.45u: pairs the nmos for a flat Ron} 1460 50 0 0 0.2 0.2 {}
-T {reset: outputs to vcm and cmfb to vbc} 440 680 0 0 0.2 0.2 {}
+T {reset: MS9 shorts the outputs, MS10 puts cmfb on da} 440 680 0 0 0.2 0.2 {}
+T {Reset amplifier} 440 760 0 0 0.4 0.4 {}
+T {MAT 4u/4u: half the bias diode's width, 5 uA tail while RST is high; MAE opens it after the release} 440 800 0 0 0.2 0.2 {}
+T {MAP, MAN 8u/1u and MAV 16u/1u in 2 fingers: pmos pair, the outputs' mean against vcm, in weak inversion} 440 820 0 0 0.2 0.2 {}
+T {MNA, MNB 2u/4u: mirror of the output side into da; long against the 1.3 V between their drains} 440 840 0 0 0.2 0.2 {}
+T {MPA 1u/1u: diode on da at half the tail; narrower than MPV, so that da sits where MPT1 carries the CMFB share and the outputs' mean comes within a few mV of vcm (a copy of MPV left it 30 mV low)} 440 1180 0 0 0.2 0.2 {}
 N -1240 -100 -1180 -100 {}
 N -1180 -100 -1020 -100 {}
 N -1020 -100 -820 -100 {}
@@ -200,12 +205,38 @@ N 920 580 980 580 {}
 N 1160 580 1100 580 {}
 N 920 550 920 520 {}
 N 920 610 920 640 {}
-N 1380 550 1620 550 {}
-N 1380 610 1620 610 {}
-N 1380 580 1440 580 {}
-N 1620 580 1560 580 {}
-N 1380 550 1380 520 {}
-N 1380 610 1380 640 {}
+N 420 900 400 900 {}
+N 460 930 460 950 {}
+N 460 870 460 850 {}
+N 460 900 500 900 {}
+N 620 900 600 900 {}
+N 660 930 660 950 {}
+N 660 870 660 850 {}
+N 660 900 700 900 {}
+N 820 900 800 900 {}
+N 860 930 860 950 {}
+N 860 870 860 850 {}
+N 860 900 900 900 {}
+N 1020 900 1000 900 {}
+N 1060 930 1060 950 {}
+N 1060 870 1060 850 {}
+N 1060 900 1100 900 {}
+N 1220 900 1200 900 {}
+N 1260 930 1260 950 {}
+N 1260 870 1260 850 {}
+N 1260 900 1300 900 {}
+N 820 1100 800 1100 {}
+N 860 1070 860 1050 {}
+N 860 1130 860 1150 {}
+N 860 1100 900 1100 {}
+N 1020 1100 1000 1100 {}
+N 1060 1070 1060 1050 {}
+N 1060 1130 1060 1150 {}
+N 1060 1100 1100 1100 {}
+N 1220 1100 1200 1100 {}
+N 1260 1130 1260 1150 {}
+N 1260 1070 1260 1050 {}
+N 1260 1100 1300 1100 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1160 -70 0 1 {name=MPD l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1040 -70 0 0 {name=MPB2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -1020 50 0 0 {name=R1 w=1u l=308u model=rppd body=avss spiceprefix=X b=0 m=1}
@@ -219,14 +250,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 40 -870 0 0 {name=MPT0 l=4u w=120u ng=15 m=1 mode
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -870 0 0 {name=MPT1 l=1u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -750 0 0 {name=MI1 l=1u w=2600u ng=260 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -750 0 1 {name=MI2 l=1u w=2600u ng=260 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -510 0 0 {name=MN1 l=24u w=152u ng=76 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -510 0 1 {name=MN2 l=24u w=152u ng=76 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -510 0 0 {name=MN1 l=24u w=144u ng=72 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -510 0 1 {name=MN2 l=24u w=144u ng=72 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -660 0 0 {name=MC1 l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -660 0 1 {name=MC2 l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -780 0 0 {name=MC3 l=0.45u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -780 0 1 {name=MC4 l=0.45u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -870 0 0 {name=MP1 l=12u w=160u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -870 0 1 {name=MP2 l=12u w=160u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -870 0 0 {name=MP1 l=12u w=144u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -870 0 1 {name=MP2 l=12u w=144u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -40 -100 0 0 {name=CC1 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 120 -100 0 0 {name=CC2 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1360 -100 0 0 {name=CR1 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
@@ -252,8 +283,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 440 580 0 0 {name=MS9N l=0.45u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 580 0 1 {name=MS9P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 580 0 0 {name=MS10N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 580 0 1 {name=MS10P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 580 0 0 {name=MS11N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1640 580 0 1 {name=MS11P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -1240 -100 0 0 {name=l1 lab=avdd}
 C {lab_pin.sym} -1240 220 0 0 {name=l2 lab=avss}
 C {lab_pin.sym} -980 0 0 1 {name=l3 lab=vcn}
@@ -325,19 +354,13 @@ C {lab_pin.sym} 740 580 0 1 {name=l68 lab=rstb}
 C {lab_pin.sym} 520 580 0 1 {name=l69 lab=avss}
 C {lab_pin.sym} 640 580 0 0 {name=l70 lab=avdd}
 C {lab_pin.sym} 460 520 0 0 {name=l71 lab=outp}
-C {lab_pin.sym} 460 640 0 0 {name=l72 lab=vcm}
+C {lab_pin.sym} 460 640 0 0 {name=l72 lab=outn}
 C {lab_pin.sym} 880 580 0 0 {name=l73 lab=rst}
 C {lab_pin.sym} 1200 580 0 1 {name=l74 lab=rstb}
 C {lab_pin.sym} 980 580 0 1 {name=l75 lab=avss}
 C {lab_pin.sym} 1100 580 0 0 {name=l76 lab=avdd}
-C {lab_pin.sym} 920 520 0 0 {name=l77 lab=outn}
-C {lab_pin.sym} 920 640 0 0 {name=l78 lab=vcm}
-C {lab_pin.sym} 1340 580 0 0 {name=l79 lab=rst}
-C {lab_pin.sym} 1660 580 0 1 {name=l80 lab=rstb}
-C {lab_pin.sym} 1440 580 0 1 {name=l81 lab=avss}
-C {lab_pin.sym} 1560 580 0 0 {name=l82 lab=avdd}
-C {lab_pin.sym} 1380 520 0 0 {name=l83 lab=cmfb}
-C {lab_pin.sym} 1380 640 0 0 {name=l84 lab=vbc}
+C {lab_pin.sym} 920 520 0 0 {name=l77 lab=cmfb}
+C {lab_pin.sym} 920 640 0 0 {name=l78 lab=da}
 C {ipin.sym} -100 -750 0 0 {name=p1 lab=inp}
 C {ipin.sym} 380 -750 0 1 {name=p2 lab=inn}
 C {opin.sym} 700 -720 0 0 {name=p3 lab=outp}
@@ -352,3 +375,43 @@ C {ipin.sym} -1180 540 0 0 {name=p11 lab=rst}
 C {ipin.sym} -1180 560 0 0 {name=p12 lab=rstb}
 C {iopin.sym} -360 -900 0 1 {name=p13 lab=avdd}
 C {iopin.sym} -360 -480 0 1 {name=p14 lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 900 0 0 {name=MAT l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 900 0 0 {name=l200 lab=ibias}
+C {lab_pin.sym} 460 950 0 0 {name=l201 lab=te}
+C {lab_pin.sym} 460 850 0 0 {name=l202 lab=avdd}
+C {lab_pin.sym} 500 900 0 1 {name=l203 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 900 0 0 {name=MAE l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 600 900 0 0 {name=l204 lab=rstb}
+C {lab_pin.sym} 660 950 0 0 {name=l205 lab=at}
+C {lab_pin.sym} 660 850 0 0 {name=l206 lab=te}
+C {lab_pin.sym} 700 900 0 1 {name=l207 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 900 0 0 {name=MAP l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 900 0 0 {name=l208 lab=outp}
+C {lab_pin.sym} 860 950 0 0 {name=l209 lab=dm}
+C {lab_pin.sym} 860 850 0 0 {name=l210 lab=at}
+C {lab_pin.sym} 900 900 0 1 {name=l211 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 900 0 0 {name=MAN l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 900 0 0 {name=l212 lab=outn}
+C {lab_pin.sym} 1060 950 0 0 {name=l213 lab=dm}
+C {lab_pin.sym} 1060 850 0 0 {name=l214 lab=at}
+C {lab_pin.sym} 1100 900 0 1 {name=l215 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 900 0 0 {name=MAV l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1200 900 0 0 {name=l216 lab=vcm}
+C {lab_pin.sym} 1260 950 0 0 {name=l217 lab=avss}
+C {lab_pin.sym} 1260 850 0 0 {name=l218 lab=at}
+C {lab_pin.sym} 1300 900 0 1 {name=l219 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1100 0 0 {name=MNA l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1100 0 0 {name=l220 lab=dm}
+C {lab_pin.sym} 860 1050 0 0 {name=l221 lab=dm}
+C {lab_pin.sym} 860 1150 0 0 {name=l222 lab=avss}
+C {lab_pin.sym} 900 1100 0 1 {name=l223 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1100 0 0 {name=MNB l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 1100 0 0 {name=l224 lab=dm}
+C {lab_pin.sym} 1060 1050 0 0 {name=l225 lab=da}
+C {lab_pin.sym} 1060 1150 0 0 {name=l226 lab=avss}
+C {lab_pin.sym} 1100 1100 0 1 {name=l227 lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1100 0 0 {name=MPA l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1200 1100 0 0 {name=l228 lab=da}
+C {lab_pin.sym} 1260 1150 0 0 {name=l229 lab=da}
+C {lab_pin.sym} 1260 1050 0 0 {name=l230 lab=avdd}
+C {lab_pin.sym} 1300 1100 0 1 {name=l231 lab=avdd}

@@ -52,24 +52,30 @@ clkgen       clk rstin ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp     level shi
              rst rstb dacen dvdd avdd avss                             delayed phases, reset retiming, and dacen,
                                                                        the DAC drivers' enable
 outbuf       a y dvdd avdd avss                                        AVDD-level a to DVDD-level y, same sense
-bias         vcmi ib1 ib2 rst rstb avdd avss                           constant-gm bias with start-up; ib1 and ib2
+bias         vcmi ib1 ib2 avdd avss                                    constant-gm bias with start-up; ib1 and ib2
                                                                        each sink 10 uA; vcmi = 4/11 avdd, about
-                                                                       1.2 V, held by a low-impedance divider
-                                                                       while rst is high
+                                                                       1.2 V, from a 110 kohm divider
 ============ ========================================================= ============================================
 
 The bias sinks its currents from the OTAs: each OTA has a diode-connected
 PMOS on its ``ibias`` port and derives all its own bias voltages from that
 current.
 
-In reset each OTA holds its outputs at its common-mode input and its CMFB
-node at its bias, so the OTA's common-mode current error (a few microamps)
-flows into that input. For OTA1 that is ``vcmi``, whose divider has a
-110 kohm source, so the bias cell switches in a second divider with the same
-tap and a fiftieth of the resistance while ``rst`` is high. Its 2.2 kohm
-source kept ``vcmi`` within 20 mV of its level through a 16-clock reset at
-ss_cold, where it had fallen by 400 mV without it. It draws about 330 uA at
-tt (275 to 400 uA over the corners), and nothing once ``rst`` falls.
+In reset the switched-capacitor CMFB keeps running with the clocks, while
+the reset switches across Ci1 and Ci2 and MS9 across each OTA's outputs hold
+the differential at zero. The CMFB capacitors alone give the common mode no
+DC level, so each OTA also has a small reset amplifier (MAT to MPA, with MS10)
+that compares the outputs' mean with ``vcm`` and drives the CMFB node while
+``rst`` is high. Its tail is switched off by MAE once ``rst`` falls, so it
+draws nothing in operation. The outputs then sit at ``vcm`` in reset and
+nothing flows into ``vcmi``: in the settle bench at tt y1's common mode was
+1.216 V and ``vcmi`` 1.201 V at the end of the reset.
+
+OTA1 has 90 uA top sources, a 180 uA tail and 180 uA sinks, so its sinks
+carry exactly the whole tail. It draws 387 uA at tt with its 10 uA bias diode
+(noise1), and OTA2, with 12 uA top sources and a 24 uA tail, about 62 uA
+(loop2). The AVDD current of the settle bench while ``rst`` is high is
+520 uA at tt, where the bias cell's old reset divider alone drew 330 uA.
 
 SPICE levels
 ------------

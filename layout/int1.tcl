@@ -353,7 +353,7 @@ proc ota_cell {} {
     # trunks: bias and supplies to the left, the pair's gates and the outputs to the right.
     # Each output trunk is beside the input it feeds back to, so that p and n see alike.
     set k 0
-    foreach net {avss fn vbn fp avdd an vbp ap tail ibias vcn vcp vbc cmg cmfb vcm ph1 ph1b ph2 ph2b rst rstb} {
+    foreach net {avss fn vbn fp avdd an vbp ap tail ibias vcn vcp vbc cmg cmfb vcm ph1 ph1b ph2 ph2b rst rstb dm da} {
         trunk $net [expr {-2.0 - $k}]
         incr k
     }
@@ -363,24 +363,25 @@ proc ota_cell {} {
         incr k
     }
 
-    # MN1 and MN2, interdigitated in 13 rows; MND, MNB3 and MNB4 in the middle of row 6
+    # MN1 and MN2, interdigitated in 12 rows of 4-finger segments; row 6 holds MND, MNB3, MNB4
+    # and the reset amplifier's mirror MNA and MNB
     set a {hv_nmos 2 24 4 fn avss vbn top}
     set b {hv_nmos 2 24 4 fp avss vbn top}
     set na 0
     set nb 0
     set y 0
     for {set r 0} {$r < 13} {incr r} {
-        set up [expr {$r == 6 ? {vcp avss fn vbn fp avss2 vbc} : ($r % 2 ? {fp vbn fn} : {fn vbn fp})}]
+        set up [expr {$r == 6 ? {vcp avss fn vbn fp avss2 vbc dm da} : ($r % 2 ? {fp vbn fn} : {fn vbn fp})}]
         set y0 [row_y0 $y 2 1]
         chan mnu$r [expr {$y0 + 2.0}] 1 $up
         chan mnd$r [expr {$y0 - 2.0}] -1 avss
         if {$r == 6} {
-            set segs [list [list mn1_[incr na] {*}$a] \
-                {mnd hv_nmos 2 24 1 vbn avss vbn top} \
+            set segs [list {mnd hv_nmos 2 24 1 vbn avss vbn top} \
                 {mnb3 hv_nmos 2 24 1 vcp avss vbn top} \
                 {mnb4 hv_nmos 2 24 1 vbc avss vbn top} \
-                {dmn hv_nmos 2 24 1 {} avss avss bottom} \
-                [list mn2_[incr nb] {*}$b]]
+                {mna hv_nmos 2 4 1 dm avss dm top} \
+                {mnb hv_nmos 2 4 1 da avss dm top} \
+                {dmn hv_nmos 2 24 1 {} avss avss bottom}]
         } elseif {$r % 2} {
             set segs [list [list mn2_[incr nb] {*}$b] [list mn1_[incr na] {*}$a] [list mn2_[incr nb] {*}$b]]
         } else {
@@ -449,18 +450,25 @@ proc ota_cell {} {
     # tail sources, bias mirror and CMFB device
     set well $y
     set y0 [row_y0 [expr {$y + 0.6}] 8 1]
-    chan ptu [expr {$y0 + 5.0}] 1 {tail ibias vcn cmg vbc}
-    chan ptd [expr {$y0 - 5.0}] -1 avdd
+    set up {tail ibias vcn cmg vbc te dm avss da rstb outp outn vcm}
+    chan ptu [expr {$y0 + 5.0}] 1 $up
+    chan ptd [expr {$y0 - 5.0}] -1 {avdd at}
     set xe [segrow ptu ptd $y0 1.0 2.0 {
         {mpt0 hv_pmos 8 4 15 tail avdd ibias top}
         {mpd hv_pmos 8 4 1 ibias avdd ibias top}
         {mpb2 hv_pmos 2 4 1 vcn avdd ibias top}
         {mpt1 hv_pmos 5 1 3 tail avdd cmg top}
-        {mpv hv_pmos 1.25 1 1 vbc avdd vbc top}}]
+        {mpv hv_pmos 1.25 1 1 vbc avdd vbc top}
+        {mat hv_pmos 4 4 1 te avdd ibias top}
+        {mae hv_pmos 2 0.45 1 te at rstb top}
+        {map hv_pmos 8 1 1 dm at outp top}
+        {man hv_pmos 8 1 1 dm at outn top}
+        {mav hv_pmos 8 1 2 avss at vcm top}
+        {mpa hv_pmos 1 1 1 da avdd da top}}]
     row_tap n ptd avdd -1.5 [expr {$xe + 2.0}]
     close_chan ptu
     close_chan ptd
-    set y [row_top $y0 8 5]
+    set y [row_top $y0 8 [llength $up]]
 
     # PMOS cascodes
     set y0 [row_y0 $y 10 3]
@@ -474,9 +482,11 @@ proc ota_cell {} {
     close_chan pcd
     set y [row_top $y0 10 3]
 
-    # MP1 and MP2 in four rows ABBA and BAAB; MPR at the end of the first
+    # MP1 and MP2 in four rows ABBA and BAAB, 36 fingers each; MPR at the end of the first
     set a {hv_pmos 4 12 5 an avdd vbp top}
     set b {hv_pmos 4 12 5 ap avdd vbp top}
+    set inner_a [lreplace $a 3 3 4]
+    set inner_b [lreplace $b 3 3 4]
     set na 0
     set nb 0
     set xmax 0
@@ -485,9 +495,9 @@ proc ota_cell {} {
         chan mpu$r [expr {$y0 + 3.0}] 1 [expr {$r % 2 ? {ap vbp an} : {an vbp ap}}]
         chan mpd$r [expr {$y0 - 3.0}] -1 avdd
         if {$r % 2} {
-            set segs [list [list mp2_[incr nb] {*}$b] [list mp1_[incr na] {*}$a] [list mp1_[incr na] {*}$a] [list mp2_[incr nb] {*}$b]]
+            set segs [list [list mp2_[incr nb] {*}$b] [list mp1_[incr na] {*}$inner_a] [list mp1_[incr na] {*}$inner_a] [list mp2_[incr nb] {*}$b]]
         } else {
-            set segs [list [list mp1_[incr na] {*}$a] [list mp2_[incr nb] {*}$b] [list mp2_[incr nb] {*}$b] [list mp1_[incr na] {*}$a]]
+            set segs [list [list mp1_[incr na] {*}$a] [list mp2_[incr nb] {*}$inner_b] [list mp2_[incr nb] {*}$inner_b] [list mp1_[incr na] {*}$a]]
         }
         if {$r == 0} { lappend segs {mpr hv_pmos 4 12 1 vbp avdd vbp top} }
         set xe [segrow mpu$r mpd$r $y0 1.0 2.0 $segs]
@@ -504,11 +514,11 @@ proc ota_cell {} {
     global swbox swpin
     set cy [expr {$y - [lindex $swbox 1]}]
     set ctop [expr {$cy + [lindex $swbox 3]}]
-    chan sw [expr {$ctop + 1.2}] 1 {ph1 ph1b ph2 ph2b rst rstb vbn rpt rpb vcm rnb rnt vcn outp cmfb outn vbc cmg vbp vcp}
+    chan sw [expr {$ctop + 1.2}] 1 {ph1 ph1b ph2 ph2b rst rstb vbn rpt rpb vcm rnb rnt vcn outp cmfb outn vbc da cmg vbp vcp}
     set k 0
     foreach {a b en enb} {rpt vcm ph2 ph2b  rpb vbc ph2 ph2b  rnt vcm ph2 ph2b  rnb vbc ph2 ph2b
                           rpt outp ph1 ph1b  rpb cmfb ph1 ph1b  rnt outn ph1 ph1b  rnb cmfb ph1 ph1b
-                          outp vcm rst rstb  outn vcm rst rstb  cmfb vbc rst rstb} {
+                          outp outn rst rstb  cmfb da rst rstb} {
         set cx [expr {2.1 + $k * 3.8}]
         place cmsw ms[incr k] $cx $cy
         foreach pin {a b en enb} {

@@ -7,7 +7,7 @@ xrip vinp vip avss rppd w=1u l=19u b=0
 xrin vinn vin avss rppd w=1u l=19u b=0
 
 * bias and clocks
-xbias vcmi ib1 ib2 rsta rstab avdd avss bias
+xbias vcmi ib1 ib2 avdd avss bias
 xclk clk rst ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp rsta rstab dacen dvdd avdd avss clkgen
 
 * loop
