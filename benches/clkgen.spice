@@ -1,5 +1,6 @@
 * Clock generator: non-overlap gaps, delayed phases, edges, reset release and DAC enable into the
 * switch loads and the wire loads of netlist/modulator.spice
+.include $ROOT/netlist/quantizer.spice
 
 .param per=976.5625n
 
@@ -17,123 +18,111 @@ rrst rsts rstin 50
 
 xdut clk rstin ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp rst rstb dacen dvdd avdd 0 clkgen
 
-* ph1: top-plate tgates of Cs and the DAC
-xt1a vcml vcml ph1 ph1b avdd 0 tgate
-xt1b vcml vcml ph1 ph1b avdd 0 tgate
-xt1c vcml vcml ph1 ph1b avdd 0 tgate
-xt1d vcml vcml ph1 ph1b avdd 0 tgate
+* ph1: top plates of Cs (int1) and of Cy2s (int2)
+xt11 vcml vcml ph1 ph1b avdd 0 tgate
+xt12 vcml vcml ph1 ph1b avdd 0 tgate
+xt13 vcml vcml ph1 ph1b avdd 0 tgate
+xt14 vcml vcml ph1 ph1b avdd 0 tgate
 
-* ph2: virtual-ground tgates
-xt2a vcml vcml ph2 ph2b avdd 0 tgate
-xt2b vcml vcml ph2 ph2b avdd 0 tgate
-xt2c vcml vcml ph2 ph2b avdd 0 tgate
-xt2d vcml vcml ph2 ph2b avdd 0 tgate
+* ph2: virtual-ground switches, four a side in int1 and one a side in int2
+xt21 vcml vcml ph2 ph2b avdd 0 tgate
+xt22 vcml vcml ph2 ph2b avdd 0 tgate
+xt23 vcml vcml ph2 ph2b avdd 0 tgate
+xt24 vcml vcml ph2 ph2b avdd 0 tgate
+xt25 vcml vcml ph2 ph2b avdd 0 tgate
+xt26 vcml vcml ph2 ph2b avdd 0 tgate
+xt27 vcml vcml ph2 ph2b avdd 0 tgate
+xt28 vcml vcml ph2 ph2b avdd 0 tgate
+xt29 vcml vcml ph2 ph2b avdd 0 tgate
+xt210 vcml vcml ph2 ph2b avdd 0 tgate
 
-* CMFB switches of the two OTAs, eight small ones on each phase
-xs1n1 vcml ph1 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs1n2 vcml ph1 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs1n3 vcml ph1 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs1n4 vcml ph1 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs1n5 vcml ph1 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs1n6 vcml ph1 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs1n7 vcml ph1 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs1n8 vcml ph1 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs1p1 vcml ph1b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs1p2 vcml ph1b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs1p3 vcml ph1b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs1p4 vcml ph1b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs1p5 vcml ph1b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs1p6 vcml ph1b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs1p7 vcml ph1b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs1p8 vcml ph1b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs2n1 vcml ph2 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs2n2 vcml ph2 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs2n3 vcml ph2 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs2n4 vcml ph2 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs2n5 vcml ph2 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs2n6 vcml ph2 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs2n7 vcml ph2 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs2n8 vcml ph2 vcml 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xs2p1 vcml ph2b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs2p2 vcml ph2b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs2p3 vcml ph2b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs2p4 vcml ph2b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs2p5 vcml ph2b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs2p6 vcml ph2b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs2p7 vcml ph2b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xs2p8 vcml ph2b vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+* CMFB switches of the two OTAs, four on each phase in each OTA
+xs1n1 vcml ph1 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs1p1 vcml ph1b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs1n2 vcml ph1 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs1p2 vcml ph1b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs1n3 vcml ph1 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs1p3 vcml ph1b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs1n4 vcml ph1 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs1p4 vcml ph1b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs1n5 vcml ph1 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs1p5 vcml ph1b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs1n6 vcml ph1 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs1p6 vcml ph1b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs1n7 vcml ph1 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs1p7 vcml ph1b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs1n8 vcml ph1 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs1p8 vcml ph1b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs2n1 vcml ph2 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs2p1 vcml ph2b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs2n2 vcml ph2 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs2p2 vcml ph2b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs2n3 vcml ph2 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs2p3 vcml ph2b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs2n4 vcml ph2 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs2p4 vcml ph2b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs2n5 vcml ph2 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs2p5 vcml ph2b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs2n6 vcml ph2 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs2p6 vcml ph2b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs2n7 vcml ph2 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs2p7 vcml ph2b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xs2n8 vcml ph2 vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xs2p8 vcml ph2b vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
 
-* ph1d: input, Cy2s and DAC-shorting tgates
-xd1a vcml vcml ph1d ph1db avdd 0 tgate
-xd1b vcml vcml ph1d ph1db avdd 0 tgate
-xd1c vcml vcml ph1d ph1db avdd 0 tgate
-xd1d vcml vcml ph1d ph1db avdd 0 tgate
-xd1e vcml vcml ph1d ph1db avdd 0 tgate
-xd1f vcml vcml ph1d ph1db avdd 0 tgate
-xd1g vcml vcml ph1d ph1db avdd 0 tgate
-xd1h vcml vcml ph1d ph1db avdd 0 tgate
-xd1i vcml vcml ph1d ph1db avdd 0 tgate
-xd1j vcml vcml ph1d ph1db avdd 0 tgate
-xd1k vcml vcml ph1d ph1db avdd 0 tgate
-xd1l vcml vcml ph1d ph1db avdd 0 tgate
+* ph1d: input sampling and the eight DAC shorts in int1, Cy2s sampling and Cy2d in int2
+xd11 vcml vcml ph1d ph1db avdd 0 tgate
+xd12 vcml vcml ph1d ph1db avdd 0 tgate
+xd13 vcml vcml ph1d ph1db avdd 0 tgate
+xd14 vcml vcml ph1d ph1db avdd 0 tgate
+xd15 vcml vcml ph1d ph1db avdd 0 tgate
+xd16 vcml vcml ph1d ph1db avdd 0 tgate
+xd17 vcml vcml ph1d ph1db avdd 0 tgate
+xd18 vcml vcml ph1d ph1db avdd 0 tgate
+xd19 vcml vcml ph1d ph1db avdd 0 tgate
+xd110 vcml vcml ph1d ph1db avdd 0 tgate
+xd111 vcml vcml ph1d ph1db avdd 0 tgate
+xd112 vcml vcml ph1d ph1db avdd 0 tgate
+xd113 vcml vcml ph1d ph1db avdd 0 tgate
+xd114 vcml vcml ph1d ph1db avdd 0 tgate
 
-* ph2d: bottom-plate shorting tgates
-xd2a vcml vcml ph2d ph2db avdd 0 tgate
-xd2b vcml vcml ph2d ph2db avdd 0 tgate
+* ph2d: bottom-plate shorts, two in int1 and one in int2
+xd21 vcml vcml ph2d ph2db avdd 0 tgate
+xd22 vcml vcml ph2d ph2db avdd 0 tgate
+xd23 vcml vcml ph2d ph2db avdd 0 tgate
 
-* cmp: eight comparator clocks, 40 fF each
-xcc1 cmp 0 cap_cmim w=5.16u l=5.16u
-xcc2 cmp 0 cap_cmim w=5.16u l=5.16u
-xcc3 cmp 0 cap_cmim w=5.16u l=5.16u
-xcc4 cmp 0 cap_cmim w=5.16u l=5.16u
-xcc5 cmp 0 cap_cmim w=5.16u l=5.16u
-xcc6 cmp 0 cap_cmim w=5.16u l=5.16u
-xcc7 cmp 0 cap_cmim w=5.16u l=5.16u
-xcc8 cmp 0 cap_cmim w=5.16u l=5.16u
-
-* rst: integrator reset tgates
+* rst: reset across Ci1 and Ci2, and the three reset switches of each OTA
 xr1 vcml vcml rst rstb avdd 0 tgate
 xr2 vcml vcml rst rstb avdd 0 tgate
 xr3 vcml vcml rst rstb avdd 0 tgate
 xr4 vcml vcml rst rstb avdd 0 tgate
+xhn1 vcml rst vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xhp1 vcml rstb vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xhn2 vcml rst vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xhp2 vcml rstb vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xhn3 vcml rst vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xhp3 vcml rstb vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xhn4 vcml rst vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xhp4 vcml rstb vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xhn5 vcml rst vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xhp5 vcml rstb vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xhn6 vcml rst vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xhp6 vcml rstb vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
 
 * rst, rstb: switches of the bias cell's reset divider
 xhn vcml rst vcml 0 sg13_hv_nmos w=28u l=0.45u ng=1
 xhp vcml rstb vcml avdd sg13_hv_pmos w=64u l=0.45u ng=1
 
-* dacen: the en inputs of the eight DAC drivers, two NAND3 inputs each (6u nmos, 4u pmos)
-xen1n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen1p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen2n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen2p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen3n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen3p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen4n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen4p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen5n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen5p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen6n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen6p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen7n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen7p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen8n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen8p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen9n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen9p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen10n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen10p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen11n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen11p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen12n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen12p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen13n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen13p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen14n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen14p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen15n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen15p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
-xen16n vcml dacen vcml 0 sg13_hv_nmos w=6u l=0.45u ng=1
-xen16p vcml dacen vcml avdd sg13_hv_pmos w=4u l=0.45u ng=1
+* cmp and dacen: the quantizer itself, y2 at the ladder centre, so every comparator decides
+* at least half an LSB from its threshold
+xquant vmid vmid cmp dacen q1 q2 q3 q4 q5 q6 q7 q8
++ hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 hi3 hib3 lo3 lob3 hi4 hib4 lo4 lob4 hi5 hib5 lo5 lob5 hi6 hib6 lo6 lob6 hi7 hib7 lo7 lob7 hi8 hib8 lo8 lob8
++ vmid avdd 0 quantizer
+xdmid vmid 0 cap_cmim w=81.6u l=81.6u
+
+* CMP is low from the start, so the comparators' latches would come out of the operating point
+* balanced, and resolving that in the first nanoseconds stopped a run: start them decided
+.ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0
 
 * wire loads as in netlist/modulator.spice, the only place they are
 cw1 ph1 0 150f
@@ -213,6 +202,10 @@ let en_rst_ns = 1e9 * (enrst - ph2drst)
 meas tran ph2drise when v(ph2d)=$&vmid rise=1 td=3.3u > /dev/null
 meas tran enrise when v(dacen)=$&vmid rise=1 td=3.3u > /dev/null
 let en_delay_ns = 1e9 * (enrise - ph2drise)
+
+* time the comparators have to decide and latch: the CMP rise at the fall of PH1 to the DACEN rise
+meas tran cmprise when v(cmp)=$&vmid rise=1 td=3.3u > /dev/null
+let decide_ns = 1e9 * (enrise - cmprise)
 * after the release the comparators first evaluate at the first fall of PH1 (within 1 ns before to
 * 2 ns after it), not in the gap before it
 meas tran cmpfirst when v(cmp)=$&vmid rise=1 td=$&rstfall > /dev/null
@@ -249,10 +242,12 @@ meas tran tsame integ same from=3u to=4u > /dev/null
 let pair_ns = max(pair_ns, 1e9 * tsame)
 let pair_ok = pair_ns lt 2
 
-* every condition of the clock generator at once: gaps 5 to 20 ns, delays 2 to 5 ns, edges under 2 ns
+* every condition of the clock generator at once: gaps 5 to 20 ns, delays 2 to 5 ns, edges under 2 ns,
+* at least 7 ns to decide
 let clk_ok = rst_ok * en_ok * pair_ok
 let clk_ok = clk_ok * (gap12_ns ge 5) * (gap12_ns le 20) * (gap21_ns ge 5) * (gap21_ns le 20)
 let clk_ok = clk_ok * (d1_ns ge 2) * (d1_ns le 5) * (d2_ns ge 2) * (d2_ns le 5) * (edge_ns lt 2)
+let clk_ok = clk_ok * (decide_ns ge 7)
 
 print gap12_ns
 print gap21_ns
@@ -261,6 +256,7 @@ print d2_ns
 print edge_ns
 print rst_ok
 print en_delay_ns
+print decide_ns
 print cmp_lag_ns
 print en_ok
 print pair_ns
