@@ -91,7 +91,7 @@ xd21 vcml vcml ph2d ph2db avdd 0 tgate
 xd22 vcml vcml ph2d ph2db avdd 0 tgate
 xd23 vcml vcml ph2d ph2db avdd 0 tgate
 
-* rst: reset across Ci1 and Ci2, and the three reset switches of each OTA
+* rst: reset across Ci1 and Ci2, the two reset switches of each OTA and its reset amplifier's enable
 xr1 vcml vcml rst rstb avdd 0 tgate
 xr2 vcml vcml rst rstb avdd 0 tgate
 xr3 vcml vcml rst rstb avdd 0 tgate
@@ -104,14 +104,8 @@ xhn3 vcml rst vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xhp3 vcml rstb vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
 xhn4 vcml rst vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xhp4 vcml rstb vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xhn5 vcml rst vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
-xhp5 vcml rstb vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xhn6 vcml rst vcml 0 sg13_hv_nmos w=1u l=0.45u ng=1
-xhp6 vcml rstb vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
-
-* rst, rstb: switches of the bias cell's reset divider
-xhn vcml rst vcml 0 sg13_hv_nmos w=28u l=0.45u ng=1
-xhp vcml rstb vcml avdd sg13_hv_pmos w=64u l=0.45u ng=1
+xhe1 vcml rstb vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xhe2 vcml rstb vcml avdd sg13_hv_pmos w=2u l=0.45u ng=1
 
 * cmp and dacen: the quantizer itself, y2 at the ladder centre, so every comparator decides
 * at least half an LSB from its threshold
