@@ -42,34 +42,40 @@ ota2         (as ota1)                                                 the same 
 dacdrv       q qb en hi hib lo lob avdd avss                           hi = q and en, lo = qb and en; en is the
                                                                        clock generator's dacen
 strongarm    inp inn refp refn clk vb q qb avdd avss                   q high when inp - inn > refp - refn:
-                                                                       a preamplifier (tails biased from vb)
-                                                                       isolates the reference pair from the
-                                                                       latch, which evaluates while clk is high
-                                                                       and is held by keepers and a NAND latch
+                                                                       a resistor-loaded preamplifier (tails
+                                                                       biased from vb) isolates the reference
+                                                                       pair from the StrongARM, which evaluates
+                                                                       while clk is high into a ratioed SR latch
 ladder       t7p t5p t3p t1p mid t1n t3n t5n t7n avdd avss             rppd string, tap tkp = mid + k x 12.5 mV and
                                                                        tkn = mid - k x 12.5 mV at 3.3 V, mid = avdd/2
 clkgen       clk rstin ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db cmp     level shifter, non-overlapping phases,
              rst rstb dacen dvdd avdd avss                             delayed phases, reset retiming, and dacen,
                                                                        the DAC drivers' enable
 outbuf       a y dvdd avdd avss                                        AVDD-level a to DVDD-level y, same sense
-bias         vcmi ib1 ib2 rst rstb avdd avss                           constant-gm bias with start-up; ib1 and ib2
+bias         vcmi ib1 ib2 avdd avss                                    constant-gm bias with start-up; ib1 and ib2
                                                                        each sink 10 uA; vcmi = 4/11 avdd, about
-                                                                       1.2 V, held by a low-impedance divider
-                                                                       while rst is high
+                                                                       1.2 V, from a 110 kohm divider
 ============ ========================================================= ============================================
 
 The bias sinks its currents from the OTAs: each OTA has a diode-connected
 PMOS on its ``ibias`` port and derives all its own bias voltages from that
 current.
 
-In reset each OTA holds its outputs at its common-mode input and its CMFB
-node at its bias, so the OTA's common-mode current error (a few microamps)
-flows into that input. For OTA1 that is ``vcmi``, whose divider has a
-110 kohm source, so the bias cell switches in a second divider with the same
-tap and a fiftieth of the resistance while ``rst`` is high. Its 2.2 kohm
-source kept ``vcmi`` within 20 mV of its level through a 16-clock reset at
-ss_cold, where it had fallen by 400 mV without it. It draws about 330 uA at
-tt (275 to 400 uA over the corners), and nothing once ``rst`` falls.
+In reset the switched-capacitor CMFB keeps running with the clocks, while
+the reset switches across Ci1 and Ci2 and MS9 across each OTA's outputs hold
+the differential at zero. The CMFB capacitors alone give the common mode no
+DC level, so each OTA also has a small reset amplifier (MAT to MPA, with MS10)
+that compares the outputs' mean with ``vcm`` and drives the CMFB node while
+``rst`` is high. Its tail is switched off by MAE once ``rst`` falls, so it
+draws nothing in operation. The outputs then sit at ``vcm`` in reset and
+nothing flows into ``vcmi``: in the settle bench at tt y1's common mode was
+1.216 V and ``vcmi`` 1.201 V at the end of the reset.
+
+OTA1 has 90 uA top sources, a 180 uA tail and 180 uA sinks, so its sinks
+carry exactly the whole tail. It draws 387 uA at tt with its 10 uA bias diode
+(noise1), and OTA2, with 12 uA top sources and a 24 uA tail, about 62 uA
+(loop2). The AVDD current of the settle bench while ``rst`` is high is
+520 uA at tt, where the bias cell's old reset divider alone drew 330 uA.
 
 SPICE levels
 ------------
@@ -97,7 +103,26 @@ open the loop between them.
 highest, so the thermometer count is the number of ``q`` that are high. The
 sign of each signal is in the polarity table.
 
-The DAC driver relies on timing for break-before-make (through ``dacen``). The comparators decide
-within about a nanosecond of the fall of ``ph1`` and ``ph2d`` rises at least
-7 ns later, so ``q`` and ``qb`` are settled and complementary before either
-side of a unit can connect, and ``ph2d`` falls first at the end of phase 2.
+Each comparator is a preamplifier, a StrongARM and an SR latch, 25 MOS in
+all. The preamplifier has two pairs, each setting one y2 line against one tap
+(``inp`` against ``refp`` and ``inn`` against ``refn``), with rppd loads of
+about 800 kohm and a constant current of about 1 uA. y2 and the taps
+therefore see the same load before and during a decision, and the
+StrongARM's kick stops at the preamplifier outputs. The StrongARM precharges
+only its outputs, and its inner nodes follow to a threshold below AVDD. An
+inverter on each output drives one nmos of a ratioed latch, so the latch
+state never loads the StrongARM. Both inverter outputs are low in precharge
+and at most one is high after a decision, so the latch never holds ``q`` and
+``qb`` high together.
+
+The DAC driver is a NAND2 and an inverter a side, 12 MOS. ``hib`` is
+NAND(``dacen``, ``q``) and drives the tgate pmos gates, and ``hi`` follows
+through the inverter to the nmos gates (``lob`` and ``lo`` likewise from
+``qb``). Break-before-make rests on timing through ``dacen``. The
+comparators decide within about a nanosecond of the fall of ``ph1`` and
+``ph2d`` rises at least 7 ns later, so ``q`` and ``qb`` are settled and
+complementary before either side of a unit can connect, and ``ph2d`` falls
+first at the end of phase 2. A late flip still opens the old side first,
+because the latch moves one output before the other and each side opens
+through a single device. The driver has no reset input. ``dacen`` follows
+``ph2d`` through ``rst`` and the latches keep one state while ``cmp`` is low.
