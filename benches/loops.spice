@@ -88,10 +88,10 @@ ib21 ib21 0 10u
 * failed at ss_hot and ss_cold (gmin and source stepping)
 .nodeset v(xa.o1p)=1.2 v(xa.o1n)=1.2 v(xb.o1p)=1.2 v(xb.o1n)=1.2
 .nodeset v(xa.xint1.vgp)=1.2 v(xa.xint1.vgn)=1.2 v(xb.xint1.vgp)=1.2 v(xb.xint1.vgn)=1.2
-* OTA2's outputs and CMFB node near their levels help at the 3.0 V corners only; at tt they made the
-* operating point fail (note 65)
+* OTA2's CMFB node near its level helps at the 3.0 V corners only; at tt it made the operating
+* point fail (note 65). Its outputs are left free: with the trimmed OTA2 a nodeset on them kept
+* the operating point from converging at ss_cold (note 93).
 .if (vdd < 3.15)
-.nodeset v(xa.o2p)={vdd/2} v(xa.o2n)={vdd/2} v(xb.o2p)={vdd/2} v(xb.o2n)={vdd/2}
 .nodeset v(xa.xint2.xota.cmfb)={vdd-0.86} v(xb.xint2.xota.cmfb)={vdd-0.86}
 .endif
 

@@ -4,6 +4,8 @@
 .param bo=0 tr=1u tdip=1 tlow=10u vlow=1.0
 vsup sup 0 pwl(0 {bo*vdd} 1u {bo*vdd} {1u+tr} {vdd} {tdip} {vdd} {tdip+1u} {vlow} {tdip+1u+tlow} {vlow} {tdip+2u+tlow} {vdd})
 rsup sup avdd 1
+* the modulator's AVDD decoupling, 1.4 nF, which the supply ramp charges through the 1 ohm
+xdavdd avdd 0 cap_cmim w=258u l=258u m=14
 vfull full 0 {vdd}
 
 * the bias cell in reset, as while RST is held at power-up

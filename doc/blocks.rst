@@ -99,6 +99,17 @@ beside the integrator outputs ``y1p``, ``y1n`` (``y2p``, ``y2n``), which carry
 the feedback capacitor. The modulator joins each pair, and the loop benches
 open the loop between them.
 
+The modulator level carries AVDD's decoupling, 1.4 nF of ``cap_cmim`` as
+fourteen squares of 258 um (100 pF each), 0.93 mm\ :sup:`2` in all. We sized
+it from the phase-start burst, the largest charge drawn in one go: at tt the
+start of each phase draws 11.7 to 13.8 pC from AVDD within 4 ns, above the
+quiet 506 uA, and about 24 pC in the 20 ns after each edge of ``clk`` (a
+24-clock zero part of the whole modulator with 100 pF in place, extracted
+core, ``i(vavdd)`` integrated over each window). At 1.4 nF that burst alone would pull AVDD
+down by 10 mV with no help from the supply. Most of the burst is the phase
+drivers and the comparators' precharge, so a leaner clock generator would
+shrink the capacitor.
+
 ``q1`` is the comparator with the lowest threshold and ``q8`` the one with the
 highest, so the thermometer count is the number of ``q`` that are high. The
 sign of each signal is in the polarity table.
