@@ -257,6 +257,99 @@ that cover them:
      - Fixed in the netlists and the docs; the preroll check is finding 6
        above.
 
+Findings on the drawn and modelled circuit
+------------------------------------------
+
+The drawn and modelled circuit was reviewed once more, with the whole
+modulator's parts timed and their stops traced. The fixes and the runs that
+cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - Failing case
+     - Fix
+     - Severity
+     - Test or run
+     - State
+   * - R7
+     - In reset both OTAs' CMFB was cut off and the outputs tied to VCMI,
+       so the bias cell's reset divider held VCMI and drew about 1.1 mW at
+       3.3 V for as long as RST was high.
+     - The switched-capacitor CMFB keeps running in reset while MS9 and the
+       reset switches hold the differential; a small reset amplifier per
+       OTA gives the common mode its DC level (note 89); the divider is
+       gone.
+     - moderate
+     - The reset current from a transient; loop1 and loop2; the preroll
+       check at ss_cold and ff_cold.
+     - Fixed: 519.7 uA from AVDD while RST is high at tt (settle bench,
+       without the clock generator), where the divider alone drew 330 uA;
+       y1's common mode 1.216 V against VCMI 1.201 V at the end of reset.
+       loop1 and loop2 met at tt, ss_cold and ff_cold (loop2 at ss_cold
+       after note 93). The preroll check has not run on this circuit.
+   * - R8
+     - The power row had 3 % margin: 1.935 mW against 2.0 at tt, OTA1 at
+       407 uA against its 350 uA target.
+     - OTA1's sources and sinks and OTA2's currents trimmed so that the
+       sinks carry exactly the whole tail (note 90).
+     - moderate
+     - Power from the modulator bench at tt.
+     - Met: 1.829 mW at tt, the highest of the three parts (``signoff sim
+       ... modulator --corner tt -D modulator_corners=tt``, extracted core);
+       OTA1 386.6 uA (noise1). Settling 99.2 to 138.8 ns on the drawn core,
+       flicker 1.409 uV rms at ss_hot, psrr1 118.6 dB at tt.
+   * - R9
+     - Whole-modulator parts stopped deterministically on a collapsed step
+       at the phase-1 start ("trouble with node avdd"), with AVDD undecoupled
+       behind the fixture's 1 ohm.
+     - 1.4 nF of cap_cmim on AVDD in the modulator, sized from the
+       phase-start burst; a part that stops is rerun once with the next
+       fallback and says so (note 94).
+     - serious
+     - The three tt parts, the +0.8 FS part at ss_hot and one cmshift part
+       to 272 clocks.
+     - The three tt parts and the ss_hot parts ran through 272 clocks with
+       no rerun (note 94); AVDD dip 6.09 mV at tt. The cmshift part has not
+       run on this circuit.
+   * - R10
+     - CI cannot hold the whole-modulator rows: about 2.3 million device
+       evaluations a clock, 390 of 551 points a clock in the bursts at the
+       CLK edges.
+     - A comparator of 25 MOS and a DAC driver of 12; the fingers merged
+       whatever their source and drain order; the logic noise on a
+       twelfth-period grid with a 40 ns maximum step. A clock generator of
+       70 MOS was drawn but stopped the quant bench (note 81).
+     - serious
+     - The cost bench's rows (points, MOS, evaluations a clock at tt).
+     - Missed: 460 accepted points a clock, 719 MOS and 1.62 million
+       evaluations a clock (CPU record). The clock generator's bursts are
+       where the points are, and its budget stands in ``signoff/pending``.
+   * - R11
+     - The agreement was taken on a fourth part, and the model lacks a
+       cubic term on each integrator.
+     - The modulator bench prints the agreement of its own parts; a cubic
+       term per integrator.
+     - moderate
+     - The agreement row at every corner; a pytest with a known third
+       harmonic.
+     - Open: the modulator bench does not print the agreement yet, and the
+       row stands in ``signoff/pending``.
+   * - R12
+     - The clock generator's bench had no row, and the model fault ran
+       only at a release.
+     - Rows on the clkgen bench's gaps, delayed phases and decision window
+       at every corner, with the real phase loads; the model fault aimed at
+       a one-run row of the model bench at tt without mismatch.
+     - moderate
+     - Both in CI's sign-off run.
+     - Fixed: gaps 6.9 to 16.2 ns, delayed phases 2.9 to 4.3 ns and 10.1
+       to 21.0 ns to decide over the four corners (clkgen, ``signoff sim``
+       at each corner, schematic); sndr_nominal 70.43 dB at tt
+       (model_nominal), which the planted fault must fail.
+
 Cases from the second review
 ----------------------------
 
@@ -341,3 +434,48 @@ part a single-thread ngspice run, but at about 15 CPU-seconds a clock a part
 takes over an hour, so the sign-off run holds none of them (its
 ``[vars]``) and ``make typ``, ``make corners`` and ``make mc`` run them. CI's
 wall time is recorded in the README.
+
+Since the cost bench (``signoff sim signoff/modulator.toml cost --corner
+tt``), the record is kept by count: a zero part of 40 clocks after the
+release at tt, its accepted points a clock, the MOS that ngspice evaluates
+(its expanded listing), and device evaluations a clock (Newton iterations a
+clock times those MOS). The bursts are the 30 ns after each CLK edge and the
+quiet part the rest of the clock, read over the last 16 clocks. CPU time is
+beside the counts with the number of simulations on the 8 cores, since it
+moves with the machine and the counts do not.
+
+============================================ ======== ===== ============ ====== ====== ======== ====== =========== =====
+Circuit (cost bench, zero part, tt)          Accepted MOS   Evaluations  Burst  Quiet  Burst    ms     CPU-s/clock Runs
+                                             /clock         /clock       points points iter.    /iter.             on 8
+============================================ ======== ===== ============ ====== ====== ======== ====== =========== =====
+before the lean cells, 100 pF on AVDD        458.6    868   1.95 M       386    72     92 %     4.54   10.2        5
+attempt 1: comparator of 25 MOS, DAC driver  460.4    718   1.63 M       388    72     92 %     3.91   8.9         5
+of 12, reset amplifiers
+this circuit: 1.4 nF on AVDD, MAK in OTA2    460.5    719   1.62 M       388    72     92 %     8.46   19.1        15
+attempt 2: clock generator of 70 MOS         --       --    --           --     --     --       --     --          --
+============================================ ======== ===== ============ ====== ====== ======== ====== =========== =====
+
+Attempt 1 took 150 MOS out of the quantizer, but the points a clock stayed,
+because they are the clock generator's bursts, and 92 % of the iterations
+are in them. Attempt 2 stopped the quant bench on a collapsed step at each
+phase-2 start and has no figure (note 81). The rows stay missed after two
+recorded attempts, 1.62 million evaluations a clock at best against 0.8.
+
+Whole 272-clock parts, from their rusage:
+
+================================================== ======== ======== ========= ========= =========== =========
+Part                                               Accepted Rejected Iter./pt  ms/iter.  CPU-s/clock Runs on 8
+================================================== ======== ======== ========= ========= =========== =========
+-0.8 FS at tt, old floor (24th-period, 10 ns step) 561      169      3.40      4.73      11.8        6 to 7
+-0.8 FS at tt, new floor (12th-period, 40 ns step) 465      172      3.61      4.75      10.9        6 to 7
+this circuit, three tt parts                       457-462  163-167  3.60-3.63 5.32-5.41 12.1-12.4   7 to 15
+this circuit, zero and -0.8 FS at ss_hot           443-447  160-162  3.55-3.57 5.28-5.29 11.3-11.5   7 to 15
+================================================== ======== ======== ========= ========= =========== =========
+
+The first two rows are the same circuit (before the lean cells, 100 pF on
+AVDD) with the old and the new bench floor. Their sinc2-weighted means were
+-0.800357 and -0.800433, 0.0076 % FS apart against the 0.01 % FS allowed, so
+the new floor stays; it saves 96 accepted points a clock and 7 % of the CPU
+time. The parts of this circuit ran six at a time beside CI's own runs, up to
+15 simulations on the 8 cores, so their CPU-seconds are those of a machine
+fuller than the eight-part plan.

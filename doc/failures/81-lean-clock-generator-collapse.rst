@@ -1,5 +1,5 @@
 Time step collapse behind the lean clock generator's single-stage delays
-=======================================================================
+========================================================================
 
 A clock generator of 70 MOS, with no rppd or cap_cmim, was drawn up to cut the bursts an edge to three.
 Each delay was one slow stage, a 0.5 um nmos of long L (8.5 and 9 um for the delayed phases, 36 and 30 um for the gaps) discharging a node into an inverter, and each phase was started by a NAND with a keeper on its stack node.

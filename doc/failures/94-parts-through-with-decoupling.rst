@@ -1,0 +1,24 @@
+Whole-modulator parts with AVDD decoupled
+=========================================
+
+The collapse of note 77 stopped the zero part at 34.19 us and the +0.8 FS part at 106.46 us at tt ("trouble with node avdd"), while AVDD came through the fixture's 1 ohm with no decoupling in the IP and the phase-1 start drew its burst within a few nanoseconds.
+The modulator now carries 1.4 nF of cap_cmim on AVDD, sized from the phase-start burst (11.7 to 13.8 pC, "Blocks and ports"), and each part is rerun once with the next fallback option (trtol 3, then maxord 1) if its step collapses all the same, saying so in its log and the bench's output.
+
+Every part below ran with the sign-off's options (gear, reltol 1e-3, trtol 7, rshunt 1e10, cshunt 1e-16), the drawn core's fingers merged, the logic noise on a twelfth-period grid and a 40 ns maximum step.
+
+============================================================= ============================== =================================
+Run                                                           Circuit                        Result
+============================================================= ============================== =================================
+-0.8 FS, 272 clocks, tt (new bench floor)                     100 pF, before the lean cells  through, -0.800433
+-0.8 FS, 272 clocks, tt (old floor: 24th-period grid, 10 ns)  100 pF, before the lean cells  through, -0.800357
+zero, +0.8 FS and -0.8 FS, 272 clocks each, tt                1.4 nF, this circuit           all through, no rerun
+zero and -0.8 FS, 272 clocks each, ss_hot                     1.4 nF, this circuit           both through, no rerun
++0.8 FS, 272 clocks, ss_hot                                   1.4 nF, this circuit           stopped at 233.42 us     
+cost part (zero, 56 clocks), tt, three runs                   100 pF and 1.4 nF              all through
+============================================================= ============================== =================================
+
+The +0.8 FS part at ss_hot stopped at 233.42 us, clock 239 and 21.6 ns after a rise of CLK, with "Timestep too small, trouble with node avdd" as before, so the decoupling moved the stop but did not remove it for that part.
+The part script reran it with trtol 3, and that rerun had not finished when this note was written.
+The same set of parts with the tight-Newton options (reltol 1e-4, trtol 70) has not run.
+
+The tt parts are ``signoff sim signoff/modulator.toml modulator --corner tt -D modulator_corners=tt`` and the ss_hot parts the same at ss_hot. The cmshift part and the preroll pairs at ss_cold and ff_cold have not run on this circuit, so none of the tight-Newton options was needed or tried. As note 77 found, two stops passing is not a proof, and the fallback rerun stays in the part script.

@@ -60,41 +60,30 @@ threshold figures, and the int2_step figures at ss_hot, ss_cold and ff_cold
 (the step of the first later clock), are from earlier runs of the same
 circuit.
 
-Whole-modulator rows, from `make typ` at tt on the drawn core with its
-parallel fingers merged (`scripts/parts.py`, extracted). The first table is
-this circuit, the second the circuit before the bias cell's reset divider
-(failure note 71, "VCMI pulled down in reset"):
+Whole-modulator rows, from the modulator bench at tt (`signoff sim
+signoff/modulator.toml modulator --corner tt -D modulator_corners=tt`, the
+three parts of `make typ`, 272 clocks each, extracted core with its parallel
+fingers merged by `scripts/parts.py`):
 
 | Figure | Limit | zero | +0.8 FS | -0.8 FS |
 |---|---|---|---|---|
-| sinc2-weighted mean code | | stopped at clock 35 | stopped at clock 109 | -0.800342 |
-| y1 peak, mV | <= 200 (swing) | | | 48.4 |
-| AVDD power, mW | <= 2.0 (power) | | | 1.935 |
+| sinc2-weighted mean code | | +0.000045 | +0.800282 | -0.800372 |
+| error after the zero measurement, % FS | <= 0.5 (main_tt) | | 0.042 | |
+| y1 peak of the three parts, mV | <= 200 (swing) | | 48.2 | |
+| AVDD power, highest of the three, mW | <= 2.0 (power) | | 1.829 | |
+| AVDD dip at the IP's pin, deepest, mV | < 10 (plan) | | 6.09 | |
 
-| Figure (before the reset divider) | Limit | zero | +0.8 FS | -0.8 FS |
-|---|---|---|---|---|
-| sinc2-weighted mean code | | +0.000167 | stopped at clock 178 | -0.800282 |
-| error after the zero measurement, % FS | <= 0.5 (main_tt) | | | 0.045 |
-| y1 peak, mV | <= 200 (swing) | 14.6 | 44.0 (to clock 178) | 49.0 |
-| AVDD power, mW | <= 2.0 (power) | 1.935 | 1.936 (to clock 178) | 1.935 |
-
-Parts stop on a collapsed time step about 14 ns after a rise of CLK, where
-the clock generator's phase-2 delay line hands over to phase 1 (failure note
-77, "Time step collapse in the +0.8 FS part on the drawn core"), and where
-they stop moves with small changes of the circuit. So main_tt has no figure
-and stands in `signoff/pending` with power and swing, since the sign-off run
-holds no whole-modulator part for its cost. The power figure follows the trim
-of the bias cell's output sinks (failure note 68, "Analog power just over 2.0 mW at typical").
-At ss_hot (`make corners`, extracted, before the reset divider) the zero and
--0.8 FS parts read an offset of 0.014 % FS, an error of 0.013 % FS, 1.802 mW
-and a 49.1 mV y1 peak, and the +0.8 FS part stopped at clock 261 the same way.
-The preroll check (`make preroll`'s bench: a +0.4 FS run released one clock
-after the operating point in reset, against one after the
-16-clock preroll) is met at ss_cold with 0.0030 % FS and at ff_cold with
-0.0015 % FS against 0.02 (`signoff sim ... preroll --corner ss_cold` and
-`--corner ff_cold`, extracted, 15.6 to 15.8 CPU-s a clock with eight runs
-on eight cores). `make mc` and the other corners have not run on the drawn
-core.
+Every part ran through with the sign-off's options, now that AVDD carries
+1.4 nF of decoupling in the modulator (failure note 94, "Whole-modulator
+parts with AVDD decoupled"). At ss_hot the zero and -0.8 FS parts ran through
+as well, but the +0.8 FS part stopped at 233.42 us on a collapsed step
+("trouble with node avdd") and the part script reran it with trtol 3; that
+rerun had not finished when this was written. These rows stay in
+`signoff/pending` until the sign-off run holds the parts, because a part
+still costs 11 to 12 CPU-seconds a clock ("Design review", "CPU record").
+The preroll check (`make preroll`), `make mc` and the cmshift part have not
+run on this circuit; before the reset rework the preroll check was met at
+ss_cold with 0.0030 % FS and at ff_cold with 0.0015 % FS against 0.02.
 
 Model rows, from the model bench (`signoff sim signoff/modulator.toml model
 --corner C --samples 5` at each of the four corners, parameters from the
@@ -125,17 +114,18 @@ specification (noise1 and quant, schematic):
 
 | Cell figure | Target | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| OTA1 flicker, 8 Hz to 2 kHz at its input, uV rms | <= 1.5 | 1.180 | 1.422 | 1.152 | 1.073 | noise1 |
-| OTA1 gm, mS | >= 1.5 at ss_hot | 1.883 | 1.565 | 1.706 | 2.231 | noise1 |
-| OTA1 supply current, uA | <= 350 | 407.0 | 431.1 | 332.6 | 444.7 | noise1 |
+| OTA1 flicker, 8 Hz to 2 kHz at its input, uV rms | <= 1.5 | 1.171 | 1.409 | | | noise1 |
+| OTA1 gm, mS | >= 1.5 at ss_hot | 1.882 | 1.565 | | | noise1 |
+| OTA1 supply current, uA | <= 350 | 386.6 | 409.4 | | | noise1 |
 | OTA1 offset sigma over 30 seeds, mV | <= 0.5 | 0.17 | | | | psrr1 |
-| comparator decision at 1 LSB overdrive, ns | < 10 | 0.79 | 1.17 | 0.94 | 0.61 | quant |
-| decisions wrong 5 mV from a threshold | 0 | 0 | 0 | 0 | 0 | quant |
+| comparator decision at 1 LSB overdrive, ns | < 10 | 0.53 | | | | quant |
+| decisions wrong 5 mV from a threshold | 0 | 0 | | | | quant |
 
-noise1 feeds OTA1 from the bias cell, as the modulator does, so its current
-follows the bias cell over the corners (10.7 uA into OTA1's diode at ss_hot,
-8.1 uA at ss_cold). OTA1's supply current misses its target at three corners
-and stands in `signoff/pending` (ota1_targets).
+The figures are the trimmed OTA1 at tt and ss_hot and the comparator of 25
+MOS at tt, and the other corners have not been rerun on them. noise1 feeds
+OTA1 from the bias cell, as the modulator does, so its current follows the
+bias cell over the corners. OTA1's supply current misses its target at both
+corners run and stands in `signoff/pending` (ota1_targets).
 
 The rows of the specification that are not met or not run yet are listed, each
 with its reason, in `signoff/pending`, which CI prints.
