@@ -18,7 +18,7 @@ cost part (zero, 56 clocks), tt, three runs                   100 pF and 1.4 nF 
 ============================================================= ============================== =================================
 
 The +0.8 FS part at ss_hot stopped at 233.42 us, clock 239 and 21.6 ns after a rise of CLK, with "Timestep too small, trouble with node avdd" as before, so the decoupling moved the stop but did not remove it for that part.
-The part script reran it with trtol 3, and that rerun had not finished when this note was written.
+The part script reran it with trtol 3, but that rerun was stopped after 19 minutes to leave the cores to a CI run, so the part has no figure.
 The same set of parts with the tight-Newton options (reltol 1e-4, trtol 70) has not run.
 
 The tt parts are ``signoff sim signoff/modulator.toml modulator --corner tt -D modulator_corners=tt`` and the ss_hot parts the same at ss_hot. The cmshift part and the preroll pairs at ss_cold and ff_cold have not run on this circuit, so none of the tight-Newton options was needed or tried. As note 77 found, two stops passing is not a proof, and the fallback rerun stays in the part script.

@@ -78,7 +78,8 @@ Every part ran through with the sign-off's options, now that AVDD carries
 parts with AVDD decoupled"). At ss_hot the zero and -0.8 FS parts ran through
 as well, but the +0.8 FS part stopped at 233.42 us on a collapsed step
 ("trouble with node avdd") and the part script reran it with trtol 3; that
-rerun had not finished when this was written. These rows stay in
+rerun was stopped after 19 minutes to leave the cores to CI, so it has no
+figure. These rows stay in
 `signoff/pending` until the sign-off run holds the parts, because a part
 still costs 11 to 12 CPU-seconds a clock ("Design review", "CPU record").
 The preroll check (`make preroll`), `make mc` and the cmshift part have not

@@ -37,10 +37,10 @@ resistor and capacitor corners that go with them.
 |---|---|---|---|---|---|
 | sndr, -6 dBFS at 1.9375 kHz, 2 kHz band | >= 66 dB | 69.60 dB worst (ss_hot, sample 3); over five seeds 70.35 to 70.43 (tt), 69.60 to 69.66 (ss_hot), 71.06 to 71.15 (ss_cold), 70.45 to 70.53 (ff_cold) | four corners, five seeds each | model bench, `signoff sim ... model --corner C --samples 5` at each corner | model, noise estimated from .noise |
 | spur, 20 mV 1 kHz ripple on AVDD | <= -64 dBFS | -115.3 dBFS worst (ss_hot, sample 1); over five seeds -125.4 to -118.0 (tt), -123.5 to -115.3 (ss_hot), -121.8 to -117.6 (ss_cold), -124.3 to -118.2 (ff_cold) | four corners, five seeds each | model bench, the same runs | model |
-| main_tt, error after the zero run | <= 0.5 % FS | none on this circuit (zero and +0.8 FS parts stopped at clocks 35 and 109); 0.045 % FS at -0.8 FS before the bias cell's reset divider | tt | `make typ` | extracted |
-| offset (stretch) | | 0.017 % FS, before the reset divider | tt | `make typ`, zero part | extracted |
-| swing, y1 peak | <= 200 mV | 48.4 mV (-0.8 FS part; 49.0 mV before the reset divider) | tt | `make typ` | extracted |
-| power at 3.3 V | <= 2.0 mW | 1.935 mW | tt | `make typ`, -0.8 FS part (each part before the reset divider) | extracted |
+| main_tt, error after the zero run | <= 0.5 % FS | 0.042 % FS | tt | modulator bench, `signoff sim ... modulator --corner tt -D modulator_corners=tt` (the parts of `make typ`) | extracted |
+| offset (stretch) | | 0.0045 % FS | tt | the same run, zero part | extracted |
+| swing, y1 peak | <= 200 mV | 48.2 mV, highest of the three parts | tt | the same run | extracted |
+| power at 3.3 V | <= 2.0 mW | 1.829 mW, highest of the three parts | tt | the same run | extracted |
 | agreement, model against transistors | <= 0.2 % FS | 0.213 % FS (missed) before the charges fit moved after six settling clocks; 0.011 % FS after it against the same transistor part (agree bench not rerun) | tt | `make agree`; model bench at tt without mismatch | model and extracted |
 | settling to 0.1 % | <= 150 ns | 100.9, 134.2, 119.4, 78.1 ns | tt, ss_hot, ss_cold, ff_cold | settle, `signoff sim` | extracted |
 | ota1_pm | >= 60 deg | 83.9 to 87.6 deg | four corners | loop1 | extracted |
@@ -58,15 +58,13 @@ resistor and capacitor corners that go with them.
 The block rows of the project (int2_direct, int2_step, thresholds, tgate_ron, ota1_pm1) are in
 the README's results table. The rows and corners that have no figure yet (main and swing at
 ss_cold and ff_cold, the +0.8 FS part, cmshift over its seeds, agreement at the other corners)
-are listed with their reasons in `signoff/pending`. At ss_hot (`make corners`, extracted) the
-zero part read an offset of 0.014 % FS, 1.802 mW and a 19.8 mV y1 peak, the -0.8 FS part an
-error of 0.013 % FS and a 49.1 mV y1 peak, and the +0.8 FS part stopped at clock 261 on the same
-collapsed time step as at tt. Those runs predate the bias cell's reset divider; on this circuit
-the zero and +0.8 FS parts at tt stopped at clocks 35 and 109 (failure note 77), and the -0.8 FS
-part read a sinc2 mean of -0.800342, a 48.4 mV y1 peak and 1.935 mW (`make typ`, extracted).
+are listed with their reasons in `signoff/pending`. At ss_hot on this circuit the zero and
+-0.8 FS parts ran through 272 clocks, and the +0.8 FS part stopped at 233.42 us on a collapsed
+time step; its rerun with trtol 3 was stopped unfinished (failure note 94).
 The preroll check (a +0.4 FS run released at once from the operating point in reset against one
 after the 16-clock RST preroll, extracted) is met at ss_cold with 0.0030 % FS and at ff_cold with
-0.0015 % FS against 0.02 (`signoff sim ... preroll` at each corner).
+0.0015 % FS against 0.02 (`signoff sim ... preroll` at each corner), on the circuit before the
+reset amplifiers; it has not run on this circuit.
 
 Stretch rows: sndr_stretch (72 dB) is missed, at 69.60 dB at the worst corner and seed and
 71.15 dB at the best (ss_cold); spur_stretch (-74 dBFS) is met at -115.3 dBFS at the worst
@@ -79,11 +77,11 @@ corner at every level, and ss_cold the highest.
 
 ## Power
 
-At tt and 3.3 V the modulator draws 615 uA before the bias trim and about 587 uA after it
-(1.935 mW, `make typ`). While RST is high the bias cell's reset divider draws about 330 uA more
-at tt, 275 to 400 uA over the corners (operating point of the bias cell alone); it is off once RST falls. Of the 615 uA, the first integrator took 431 uA, the second 77 uA, the
-quantizer 40 uA, the clock generator 38 uA and the bias cell 29 uA (a 24-clock probe with a
-0 V source in each block's AVDD line).
+At tt and 3.3 V the modulator draws 554 uA (1.829 mW, the modulator bench's highest part at
+tt), after the trim of both OTAs (failure note 90), where it drew about 587 uA (1.935 mW) before.
+OTA1 takes 386.6 uA of it (noise1). While RST is high the OTAs' reset amplifiers replace the bias
+cell's old reset divider, and the settle bench drew 519.7 uA from AVDD in reset at tt without the
+clock generator, where the divider alone drew about 330 uA.
 
 ## Curves
 
