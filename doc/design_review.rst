@@ -311,9 +311,11 @@ cover them:
      - serious
      - The three tt parts, the +0.8 FS part at ss_hot and one cmshift part
        to 272 clocks.
-     - The three tt parts and the ss_hot parts ran through 272 clocks with
-       no rerun (note 94); AVDD dip 6.09 mV at tt. The cmshift part has not
-       run on this circuit.
+     - Partly: the three tt parts and the zero and -0.8 FS parts at ss_hot
+       ran through 272 clocks with no rerun, AVDD dip 6.09 mV at tt, but the
+       +0.8 FS part at ss_hot stopped at 233.42 us and its trtol 3 rerun was
+       stopped unfinished (note 94). The cmshift part and the tight-Newton
+       set have not run.
    * - R10
      - CI cannot hold the whole-modulator rows: about 2.3 million device
        evaluations a clock, 390 of 551 points a clock in the bursts at the
