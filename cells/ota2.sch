@@ -415,13 +415,3 @@ C {lab_pin.sym} 1200 1100 0 0 {name=l228 lab=da}
 C {lab_pin.sym} 1260 1150 0 0 {name=l229 lab=da}
 C {lab_pin.sym} 1260 1050 0 0 {name=l230 lab=avdd}
 C {lab_pin.sym} 1300 1100 0 1 {name=l231 lab=avdd}
-T {MAK 1u/0.45u: holds at low once MAE has opened, where it would float between four off devices and the operating point failed at ss_cold} 1360 1180 0 0 0.2 0.2 {}
-N 1420 1100 1400 1100 {}
-N 1460 1070 1460 1050 {}
-N 1460 1130 1460 1150 {}
-N 1460 1100 1500 1100 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1100 0 0 {name=MAK l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1400 1100 0 0 {name=l232 lab=rstb}
-C {lab_pin.sym} 1460 1050 0 0 {name=l233 lab=at}
-C {lab_pin.sym} 1460 1150 0 0 {name=l234 lab=avss}
-C {lab_pin.sym} 1500 1100 0 1 {name=l235 lab=avss}
