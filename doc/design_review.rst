@@ -453,11 +453,11 @@ Circuit (cost bench, zero part, tt)          Accepted MOS   Evaluations  Burst  
 before the lean cells, 100 pF on AVDD        458.6    868   1.95 M       386    72     92 %     4.54   10.2        5
 attempt 1: comparator of 25 MOS, DAC driver  460.4    718   1.63 M       388    72     92 %     3.91   8.9         5
 of 12, reset amplifiers
-this circuit: 1.4 nF on AVDD, MAK in OTA2    460.5    719   1.62 M       388    72     92 %     8.46   19.1        15
+1.4 nF on AVDD, MAK in OTA2 (since removed)  460.5    719   1.62 M       388    72     92 %     8.46   19.1        15
 attempt 2: clock generator of 70 MOS         --       --    --           --     --     --       --     --          --
 ============================================ ======== ===== ============ ====== ====== ======== ====== =========== =====
 
-Attempt 1 took 150 MOS out of the quantizer, but the points a clock stayed,
+Without MAK (note 93) this circuit evaluates 718 MOS. Attempt 1 took 150 MOS out of the quantizer, but the points a clock stayed,
 because they are the clock generator's bursts, and 92 % of the iterations
 are in them. Attempt 2 stopped the quant bench on a collapsed step at each
 phase-2 start and has no figure (note 81). The rows stay missed after two
