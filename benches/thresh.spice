@@ -12,6 +12,8 @@
 * supplies and bias current
 vavdd avdds 0 {vdd}
 ravdd avdds avdd 1
+* the modulator's AVDD decoupling, on the rail that these blocks share in the IP
+xdavdd avdd 0 cap_cmim w=258u l=258u m=14
 vdvdd dvdd 0 {vcore}
 vfull full 0 {vdd}
 ibias ibias 0 10u

@@ -349,8 +349,8 @@ cover them:
      - Both in CI's sign-off run.
      - Fixed: gaps 6.9 to 16.2 ns, delayed phases 2.9 to 4.3 ns and 10.1
        to 21.0 ns to decide over the four corners (clkgen, ``signoff sim``
-       at each corner, schematic); sndr_nominal 70.43 dB at tt
-       (model_nominal), which the planted fault must fail.
+       at each corner, schematic); sndr_nominal 70.46 dB at tt
+       (model_nominal in CI), and the planted fault failed it in that CI.
 
 Cases from the second review
 ----------------------------

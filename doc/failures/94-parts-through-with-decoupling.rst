@@ -22,3 +22,7 @@ The part script reran it with trtol 3, but that rerun was stopped after 19 minut
 The same set of parts with the tight-Newton options (reltol 1e-4, trtol 70) has not run.
 
 The tt parts are ``signoff sim signoff/modulator.toml modulator --corner tt -D modulator_corners=tt`` and the ss_hot parts the same at ss_hot. The cmshift part and the preroll pairs at ss_cold and ff_cold have not run on this circuit, so none of the tight-Newton options was needed or tried. As note 77 found, two stops passing is not a proof, and the fallback rerun stays in the part script.
+
+The thresh bench, which holds the clock generator, the quantizer and the second integrator on AVDD behind the same 1 ohm, stopped the same way at ss_hot (3.44 us) and ff_cold (14.16 us) in a clean-clone CI with the comparator of 25 MOS and the trimmed OTA2.
+Those blocks share the IP's decoupled rail, so the bench now carries the modulator's 1.4 nF on AVDD as well, and it met its row at both corners (1.61 mV at ss_hot and 2.79 mV at ff_cold, ``signoff sim ... thresh --corner C``).
+

@@ -35,30 +35,36 @@ only) with the other cells' schematics; "schematic" means schematics only;
 block benches at the same corner and seed. The datasheet ("ouro-shunt
 datasheet" in `doc/`) gathers every row with its run and its curves.
 
-Block rows, each from `signoff sim signoff/modulator.toml BENCH` at the corner
-(this state of the circuit, except where a note says otherwise):
+Block rows, from the clean-clone CI's sign-off run of commit 93c0284 (each
+bench at each corner, as `signoff sim signoff/modulator.toml BENCH` runs it),
+except where the notes below the table say otherwise:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | From | State |
 |---|---|---|---|---|---|---|---|---|
-| ota1_pm | >= 60 deg | 85.2 | 87.6 | 86.4 | 83.9 | loop1 | extracted | met |
-| ota1_pm1 (project) | >= 45 deg | 78.4 | 79.4 | 78.4 | 77.9 | loop1 | extracted | met |
-| ota1_cm_pm | >= 45 deg | 89.3 | 90.5 | 89.6 | 88.4 | loop1 | extracted | met |
-| ota2_pm | >= 60 deg | 94.3 | 94.0 | 91.3 | 95.8 | loop2 | extracted | met |
-| ota2_cm_pm | >= 45 deg | 111.6 | 113.3 | 110.3 | 111.2 | loop2 | extracted | met |
-| settling | <= 150 ns | 100.9 | 134.2 | 119.4 | 78.1 | settle | extracted | met |
-| psrr, worst of 30 seeds | >= 60 dB | 115.6 | | | | psrr1 | extracted | met at tt |
+| ota1_pm | >= 60 deg | 87.8 | 90.1 | 89.1 | 86.5 | loop1 | extracted | met |
+| ota1_pm1 (project) | >= 45 deg | 78.1 | 79.1 | 78.0 | 77.6 | loop1 | extracted | met |
+| ota1_cm_pm | >= 45 deg | 88.4 | 89.4 | 88.8 | 87.8 | loop1 | extracted | met |
+| ota2_pm | >= 60 deg | 93.8 | 92.4 | 90.2 | 97.9 | loop2 | extracted | met |
+| ota2_cm_pm | >= 45 deg | 112.7 | 107.8 | 112.8 | 114.9 | loop2 | extracted | met |
+| settling | <= 150 ns | 101.5 | 134.2 | 119.3 | 80.1 | settle | extracted | met |
+| psrr, worst of 30 seeds | >= 60 dB | 115.5 (worst over the corners) | | | | psrr1 | extracted | met |
 | startup, worst of four runs | <= 20 us | 0.8 | 1.2 | 1.0 | 0.5 | startup | schematic | met |
-| int2_direct (project) | -84 to -76 mV | -78.7 | -78.0 | -78.9 | -78.8 | int2 | schematic | met |
-| int2_step (project), worst | -42 to -38 mV | -39.3 | -40.1 | -39.9 | -38.7 | int2 | schematic | met |
-| thresholds (project) | <= 5 mV | 0.55 | 1.98 | 0.76 | 1.61 | thresh | schematic | met |
+| int2_direct (project) | -84 to -76 mV | -77.2 | -76.8 | -77.8 | -77.0 | int2 | schematic | met |
+| int2_step (project), worst | -42 to -38 mV | -41.2 | -41.6 | -40.8 | -40.8 | int2 | schematic | met |
+| thresholds (project) | <= 5 mV | 0.49 | 1.61 | 1.26 | 2.79 | thresh | schematic | met |
 | tgate_ron (project) | <= 500 ohm | 204.6 | 387.4 | 275.9 | 141.8 | tgate | schematic | met |
+| clkgen_gap12 / gap21 (project) | 5 to 20 ns | 9.9 / 10.1 | 16.0 / 16.2 | 13.2 / 13.4 | 6.9 / 7.0 | clkgen | schematic | met |
+| clkgen_delay1 / delay2 (project) | 2 to 5 ns | 3.5 / 3.5 | 4.3 / 4.3 | 4.1 / 4.1 | 2.9 / 2.9 | clkgen | schematic | met |
+| clkgen_decide (project) | >= 7 ns | 13.8 | 21.0 | 17.9 | 10.1 | clkgen | schematic | met |
 
 The loop, settle and psrr figures are on Magic's netlist of the drawn first
-integrator (capacitance only), which the sign-off simulates. The settle bench
-takes both OTA currents and VCMI from the bias cell. The ss_cold and ff_cold
-threshold figures, and the int2_step figures at ss_hot, ss_cold and ff_cold
-(the step of the first later clock), are from earlier runs of the same
-circuit.
+integrator (capacitance only), which the sign-off simulates. In that CI loop2
+at ff_cold timed out and the thresh bench stopped at ss_hot and ff_cold (see
+"Commands"). The ff_cold loop2 figures are from `signoff sim` on the circuit
+without OTA2's keeper (failure note 93), the startup figures from `signoff
+sim` at each corner with the AVDD decoupling in the bench, and the ss_hot and ff_cold
+threshold figures from `signoff sim` with the modulator's AVDD decoupling in
+the thresh bench (failure note 94).
 
 Whole-modulator rows, from the modulator bench at tt (`signoff sim
 signoff/modulator.toml modulator --corner tt -D modulator_corners=tt`, the
@@ -145,14 +151,25 @@ make test    # pytest of the measurement code, then the sign-off runs
 ```
 
 `make typ` prints the codes, the sinc2-weighted mean codes and the peak swings
-of both integrators. Its three parts run side by side, one core each; here it
-took 68 minutes of wall time (10,483 CPU-seconds) with all 8 cores busy, so it
-takes an hour rather than minutes ("Design review", section "CPU record"). `.ci/run` installs what
-the checks use and calls `make test`; in a clean clone with an empty HOME it
-took 3,404 s of wall time on 8 cores (commit 97fe08e), 3,042 s of it the
-modulator's spec check with the model bench's twenty runs: the modulator
-sign-off ended SIGNOFF OPEN, every open item on `signoff/pending`, and the
-drawn first integrator's SIGNOFF PASS.
+of both integrators. Its three parts run side by side, one core each, and a
+part takes 11 to 12 CPU-seconds a clock, about 55 minutes for its 272 clocks
+with the machine full, so `make typ` takes an hour rather than minutes
+("Design review", section "CPU record"). `.ci/run` installs what the checks
+use and calls `make test`. In a clean clone with an empty HOME it took 4,004 s
+of wall time on 8 cores (commit 93c0284, with six whole-modulator parts
+running beside it for its first 35 minutes), and the modulator sign-off ended
+SIGNOFF FAIL on two items that are not on `signoff/pending`. loop2 at ff_cold
+ran into its 30-minute time-out in its operating point, which a keeper added
+to OTA2 in that commit had broken (failure note 93, the keeper since removed),
+and the thresh bench stopped on a collapsed time step at ss_hot and ff_cold,
+with the lean comparator and the trimmed OTA2 on an undecoupled AVDD. Every
+other item passed or stood on `signoff/pending`, and the three planted faults
+were caught. The drawn first integrator's sign-off did not run in that CI,
+since `make test` stops at the first failure. CI has not run again since those
+two repairs. Both repairs were checked with `signoff sim` at the corners that
+failed: loop2 met at ff_cold and ss_cold without the keeper, and the thresh
+bench, now with the modulator's AVDD decoupling on its rail, met at ss_hot
+(1.61 mV) and ff_cold (2.79 mV).
 
 `make decim` and `make flow` run the decimator's bench and its stock
 OpenROAD flow by hand; `make model CORNER=ss_hot AMP=-6 RIPPLE=20m` runs the
