@@ -5,7 +5,20 @@
 vsup sup 0 pwl(0 {bo*vdd} 1u {bo*vdd} {1u+tr} {vdd} {tdip} {vdd} {tdip+1u} {vlow} {tdip+1u+tlow} {vlow} {tdip+2u+tlow} {vdd})
 rsup sup avdd 1
 * the modulator's AVDD decoupling, 1.4 nF, which the supply ramp charges through the 1 ohm
-xdavdd avdd 0 cap_cmim w=258u l=258u m=14
+xdavdd1 avdd 0 cap_cmim w=258u l=258u
+xdavdd2 avdd 0 cap_cmim w=258u l=258u
+xdavdd3 avdd 0 cap_cmim w=258u l=258u
+xdavdd4 avdd 0 cap_cmim w=258u l=258u
+xdavdd5 avdd 0 cap_cmim w=258u l=258u
+xdavdd6 avdd 0 cap_cmim w=258u l=258u
+xdavdd7 avdd 0 cap_cmim w=258u l=258u
+xdavdd8 avdd 0 cap_cmim w=258u l=258u
+xdavdd9 avdd 0 cap_cmim w=258u l=258u
+xdavdd10 avdd 0 cap_cmim w=258u l=258u
+xdavdd11 avdd 0 cap_cmim w=258u l=258u
+xdavdd12 avdd 0 cap_cmim w=258u l=258u
+xdavdd13 avdd 0 cap_cmim w=258u l=258u
+xdavdd14 avdd 0 cap_cmim w=258u l=258u
 vfull full 0 {vdd}
 
 * the bias cell in reset, as while RST is held at power-up

@@ -13,7 +13,20 @@
 vavdd avdds 0 {vdd}
 ravdd avdds avdd 1
 * the modulator's AVDD decoupling, on the rail that these blocks share in the IP
-xdavdd avdd 0 cap_cmim w=258u l=258u m=14
+xdavdd1 avdd 0 cap_cmim w=258u l=258u
+xdavdd2 avdd 0 cap_cmim w=258u l=258u
+xdavdd3 avdd 0 cap_cmim w=258u l=258u
+xdavdd4 avdd 0 cap_cmim w=258u l=258u
+xdavdd5 avdd 0 cap_cmim w=258u l=258u
+xdavdd6 avdd 0 cap_cmim w=258u l=258u
+xdavdd7 avdd 0 cap_cmim w=258u l=258u
+xdavdd8 avdd 0 cap_cmim w=258u l=258u
+xdavdd9 avdd 0 cap_cmim w=258u l=258u
+xdavdd10 avdd 0 cap_cmim w=258u l=258u
+xdavdd11 avdd 0 cap_cmim w=258u l=258u
+xdavdd12 avdd 0 cap_cmim w=258u l=258u
+xdavdd13 avdd 0 cap_cmim w=258u l=258u
+xdavdd14 avdd 0 cap_cmim w=258u l=258u
 vdvdd dvdd 0 {vcore}
 vfull full 0 {vdd}
 ibias ibias 0 10u

@@ -34,8 +34,22 @@ xdcm vcmi avss cap_cmim w=81.6u l=81.6u
 xdmid vmid avss cap_cmim w=81.6u l=81.6u
 
 * AVDD decoupling: the phase-start burst draws up to 14 pC within 4 ns, so 1.4 nF keeps the dip under
-* 10 mV even with no help from the supply. Fourteen 100 pF squares of cap_cmim, 258 um a side.
-xdavdd avdd avss cap_cmim w=258u l=258u m=14
+* 10 mV even with no help from the supply. Fourteen 100 pF squares of cap_cmim, 258 um a side, each its own
+* instance like every other capacitor of the IP
+xdavdd1 avdd avss cap_cmim w=258u l=258u
+xdavdd2 avdd avss cap_cmim w=258u l=258u
+xdavdd3 avdd avss cap_cmim w=258u l=258u
+xdavdd4 avdd avss cap_cmim w=258u l=258u
+xdavdd5 avdd avss cap_cmim w=258u l=258u
+xdavdd6 avdd avss cap_cmim w=258u l=258u
+xdavdd7 avdd avss cap_cmim w=258u l=258u
+xdavdd8 avdd avss cap_cmim w=258u l=258u
+xdavdd9 avdd avss cap_cmim w=258u l=258u
+xdavdd10 avdd avss cap_cmim w=258u l=258u
+xdavdd11 avdd avss cap_cmim w=258u l=258u
+xdavdd12 avdd avss cap_cmim w=258u l=258u
+xdavdd13 avdd avss cap_cmim w=258u l=258u
+xdavdd14 avdd avss cap_cmim w=258u l=258u
 
 * wire loads, the only ones on these lines: the clock generator and the cells carry none.
 * The phase and reset lines route across both integrators and the quantizer (150 fF each).
