@@ -21,3 +21,6 @@ reltol 1e-4, trtol 70, 100 pF on AVDD                        stops at 13.25 ns
 Every stop is a slow ramp that ends a chain of fast stages inside one large step, the pattern of note 50, and no option or decoupling tried here moved it off.
 The clock generator of nine-stage delay lines stays in the modulator, and the lean cell is not in it, so the 70-MOS and three-burst budgets of the clock generator stand in ``signoff/pending``.
 A next cut should end each slow stage with a regenerative receiver, so that the ramp itself turns fast before it drives the phase start.
+
+On the way, the clkgen bench gained the quantizer as the real load of CMP and DACEN, and one ff_cold run stopped 2.9 ns into the transient, where the eight comparator latches came out of the operating point balanced and resolved at once.
+The bench now starts them decided (``.ic`` on q1 to q8), as they are after any earlier clock in the modulator.
