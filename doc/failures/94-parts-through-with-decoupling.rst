@@ -26,3 +26,6 @@ The tt parts are ``signoff sim signoff/modulator.toml modulator --corner tt -D m
 The thresh bench, which holds the clock generator, the quantizer and the second integrator on AVDD behind the same 1 ohm, stopped the same way at ss_hot (3.44 us) and ff_cold (14.16 us) in a clean-clone CI with the comparator of 25 MOS and the trimmed OTA2.
 Those blocks share the IP's decoupled rail, so the bench now carries the modulator's 1.4 nF on AVDD as well, and it met its row at both corners (1.61 mV at ss_hot and 2.79 mV at ff_cold, ``signoff sim ... thresh --corner C``).
 
+
+The model bench's own thresholds deck holds the same blocks behind the same 1 ohm, and in a clean-clone CI its sixth search run at ff_cold, mismatch sample 1, ended early the same way, so the stretch rows lost that sample's figure ("the time does not rise, or a value is not finite").
+That deck now carries the same fourteen cap_cmim on AVDD as the thresh bench.
