@@ -209,7 +209,8 @@ def printed(text, names, where):
 
 
 def table(path, scale="time"):
-    """A wrdata file: a header naming the scale and the vectors, then rows of numbers, the scale rising."""
+    """A wrdata file: a header naming the scale and the vectors, then rows of numbers, the scale rising
+    (a repeated scale value, as printed after a tiny step, is dropped)."""
     path = Path(path)
     if not path.is_file():
         raise BadExtraction(f"{path} is missing")
@@ -226,6 +227,11 @@ def table(path, scale="time"):
         except ValueError:
             raise BadExtraction(f"{path}, line {number}: not a number") from None
     data = np.array(rows)
+
+    # wrdata prints the scale to numdgt digits, so two points of a step that shrank to a few
+    # attoseconds can print the same time; keep the first of such a pair
+    if len(data) > 1:
+        data = data[np.concatenate(([True], np.diff(data[:, 0]) != 0))]
     if len(data) < 2 or np.any(np.diff(data[:, 0]) <= 0) or not np.all(np.isfinite(data)):
         raise BadExtraction(f"{path}: the {scale} does not rise, or a value is not finite")
     return {name: data[:, column] for column, name in enumerate(names)}

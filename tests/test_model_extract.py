@@ -167,6 +167,15 @@ def test_garbled_or_cut_ngspice_output_fails():
         extract.table(CASES / "no_such_file.txt")
 
 
+def test_a_time_printed_twice_keeps_its_first_row_and_a_falling_time_fails():
+    data = extract.table(CASES / "model_thresh_repeated_time.txt")
+    assert data["time"] == pytest.approx([1.4602893265e-06, 1.4603386990e-06, 1.4603386991e-06, 1.4603386995e-06],
+                                         rel=1e-12)
+    assert data["v(y2p)"][1] == 1.5029396256
+    with pytest.raises(extract.BadExtraction, match="does not rise"):
+        extract.table(CASES / "model_thresh_time_falls.txt")
+
+
 def test_a_missing_printed_figure_fails():
     with pytest.raises(extract.BadExtraction, match="lacks"):
         extract.printed("psrr_db = 100\n", ("psrr_db", "gain1_db"), "log")

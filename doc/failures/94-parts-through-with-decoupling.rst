@@ -27,5 +27,7 @@ The thresh bench, which holds the clock generator, the quantizer and the second 
 Those blocks share the IP's decoupled rail, so the bench now carries the modulator's 1.4 nF on AVDD as well, and it met its row at both corners (1.61 mV at ss_hot and 2.79 mV at ff_cold, ``signoff sim ... thresh --corner C``).
 
 
-The model bench's own thresholds deck holds the same blocks behind the same 1 ohm, and in a clean-clone CI its sixth search run at ff_cold, mismatch sample 1, ended early the same way, so the stretch rows lost that sample's figure ("the time does not rise, or a value is not finite").
-That deck now carries the same fourteen cap_cmim on AVDD as the thresh bench.
+The model bench's own thresholds deck holds the same blocks behind the same 1 ohm.
+In a clean-clone CI its sixth search run at ff_cold, mismatch sample 1, ran through, but at 1.46 us its step shrank to a few attoseconds, and wrdata printed two points with the same time at ten digits.
+The table reader refused the file ("the time does not rise, or a value is not finite"), so the stretch rows lost that sample's figure.
+That deck now carries the same fourteen cap_cmim on AVDD as the thresh bench, and the reader keeps the first of two rows that print the same time (a falling time still fails).
