@@ -7,6 +7,21 @@
 * supplies; the quantizer's share of AVDD through vmeas
 vavdd avdds 0 {vdd}
 ravdd avdds avdd 1
+* the modulator's AVDD decoupling, on the rail that these blocks share in the IP
+xdavdd1 avdd 0 cap_cmim w=258u l=258u
+xdavdd2 avdd 0 cap_cmim w=258u l=258u
+xdavdd3 avdd 0 cap_cmim w=258u l=258u
+xdavdd4 avdd 0 cap_cmim w=258u l=258u
+xdavdd5 avdd 0 cap_cmim w=258u l=258u
+xdavdd6 avdd 0 cap_cmim w=258u l=258u
+xdavdd7 avdd 0 cap_cmim w=258u l=258u
+xdavdd8 avdd 0 cap_cmim w=258u l=258u
+xdavdd9 avdd 0 cap_cmim w=258u l=258u
+xdavdd10 avdd 0 cap_cmim w=258u l=258u
+xdavdd11 avdd 0 cap_cmim w=258u l=258u
+xdavdd12 avdd 0 cap_cmim w=258u l=258u
+xdavdd13 avdd 0 cap_cmim w=258u l=258u
+xdavdd14 avdd 0 cap_cmim w=258u l=258u
 vmeas avdd avddq 0
 vdvdd dvdd 0 {vcore}
 vfull full 0 {vdd}

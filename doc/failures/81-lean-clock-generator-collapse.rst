@@ -19,8 +19,43 @@ reltol 1e-4, trtol 70, 100 pF on AVDD                        stops at 13.25 ns
 =========================================================== ==========================================
 
 Every stop is a slow ramp that ends a chain of fast stages inside one large step, the pattern of note 50, and no option or decoupling tried here moved it off.
-The clock generator of nine-stage delay lines stays in the modulator, and the lean cell is not in it, so the 70-MOS and three-burst budgets of the clock generator stand in ``signoff/pending``.
-A next cut should end each slow stage with a regenerative receiver, so that the ramp itself turns fast before it drives the phase start.
+The clock generator of nine-stage delay lines stayed in the modulator at that point, and the 70-MOS and three-burst budgets of the clock generator stood in ``signoff/pending``.
+The next cut ends each slow stage with a regenerative receiver, so that the ramp itself turns fast before it drives the phase start (below).
 
 On the way, the clkgen bench gained the quantizer as the real load of CMP and DACEN, and one ff_cold run stopped 2.9 ns into the transient, where the eight comparator latches came out of the operating point balanced and resolved at once.
 The bench now starts them decided (``.ic`` on q1 to q8), as they are after any earlier clock in the modulator.
+
+Regenerative receivers
+----------------------
+
+The second cut keeps one slow stage per delay and puts an nmos from each receiver output back onto its slow node.
+It also presets the gap nodes at the CLK edges instead of the phase starts, takes lsp straight from CLK with an nmos whose gate is on DVDD, and builds RST from a DVDD-gated pull-down against a pmos pair that opens only from a CLK rise to the phase-1 start, so the cell has 69 MOS.
+The quantizer bench now carries the modulator's fourteen AVDD decoupling capacitors, as the thresh bench does.
+
+With a strong feedback (0.5u by 0.45u) the quantizer bench at tt still stopped, at 0.99 us without the decoupling and at 6.36 us with it.
+Each time the last accepted step was about 2 ns long, and the snap, the NAND and the phase drivers all fell into the next one.
+The clock generator does not stop runs on its own, though.
+With its slow nmos always on, the same cell ran all 13.6 us once the quantizer was taken out of the bench, it stopped at the first phase start with only the ladder put back, and it ran through again with the ladder's rppd resistors replaced by ideal ones.
+So a stop needs a large step across a phase start together with rppd devices on the AVDD that the phase start disturbs, and once Newton fails on such a step, every retry at an eighth of the step fails too, down to 6e-21 s.
+itl4 = 60 did not move the stop, and a maximum step of 0.5 ns stopped at 4.41 us.
+
+What helps is a feedback weak enough that the receiver output leaves AVSS about 4 ns before the NAND turns on.
+The simulator then sees the ramp speed up and cuts its step to about 0.9 ns at the start of that rise and to about 0.2 ns where the phase drivers switch (a bench of one gap stage with its NAND and driver).
+Too weak a feedback lets the receiver output creep through the NAND threshold with steps near 1 ns, and a latched comparator flipped within one of them.
+A slow nmos that starts at the end of the delayed phase needs less length for the same gap, and its shorter decay in the linear region makes the approach visible sooner still.
+
+================================================ ===================== =============================================================================
+Gap stage (slow nmos, feedback)                  Quantizer bench at tt Other runs of the same bench
+================================================ ===================== =============================================================================
+0.5u by 55u on PHsB, 0.5u by 0.45u               stops at 6.36 us      stops at 0.99 us without the decoupling
+0.5u by 40u always on, 0.5u by 15u               runs, no wrong bit    stops at 6.85 us without the decoupling and at 12.22 us with CLK 65 ps later
+0.5u by 28u always on, 0.5u by 60u               runs, one wrong bit   comparator 6 flipped at 10.266 us within one 0.31 ns step
+0.5u by 20u on PHsDB, 0.5u by 60u (the cell now) runs, no wrong bit    runs with CLK 13, 39 and 65 ps later, stops at 4.41 us without the decoupling
+================================================ ===================== =============================================================================
+
+The gate of a long nmos is a hazard of its own.
+When it switches, the quasi-static model puts the channel charge on the drain at once, and a 0.5u by 55u device pulled its slow node down by 2.8 V, past the receiver threshold, for about 0.1 ns inside a phase start.
+The 0.5u by 20u device of the present cell lifts its node at most 0.9 V above AVDD (ss_cold), at the end of the delayed phase, where the step is short anyway.
+
+The present cell meets every clock generator row at the four corners: gaps of 7.6 to 15.4 ns and delayed phases 2.3 to 4.5 ns after their phase, with edges of 1.0 ns at most.
+Its margin against a collapsed step is thin, since the quantizer bench still stops without the decoupling, and the whole modulator has not been run with it.
