@@ -22,11 +22,9 @@ irep 0 rrep dc 0 ac 1
 
 .control
 set num_threads=1
-op
-
-* OTA1 supply current, less the 10 uA that the bias sinks through its ibias diode
-let idd = 1e6*i(vdd2) - 10
-set ota1_ua = "$&idd"
+* Every analysis solves its operating point afresh, which takes minutes here, so there is no
+* separate op: the first AC analysis keeps its own (op1) for the supply current
+option keepopinfo
 
 * differential, voltage injection
 alter v.xb.vl1p acmag=0.5
@@ -50,7 +48,8 @@ alter izn2 acmag=0
 alter izp1 acmag=0
 alter izn1 acmag=0
 
-* CMFB, voltage injection then current injection
+* CMFB, voltage injection then current injection, apart from the differential ones: the drawn
+* core is not exactly symmetric, and a common-mode injection there moved the differential margin
 alter i.xb.icv1 acmag=1
 ac dec 40 1k 2g
 alter i.xb.icv1 acmag=0
@@ -87,7 +86,8 @@ meas ac phc find tcph when tcdb=0
 let pm_deg = 180 + ph2
 let pm1_deg = 180 + ph1
 let cm_pm_deg = 180 + phc
-let ota1_ua = $ota1_ua
+* OTA1 supply current, less the 10 uA that the bias sinks through its ibias diode
+let ota1_ua = 1e6*op1.vdd2#branch - 10
 print pm_deg cm_pm_deg pm1_deg ugf_hz ugf1_hz cm_ugf_hz ota1_ua
 .endc
 .end

@@ -23,11 +23,9 @@ irep 0 rrep dc 0 ac 1
 
 .control
 set num_threads=1
-op
-
-* OTA2 supply current, less the 10 uA that the bias sinks through its ibias diode
-let idd = 1e6*max(i(vdd1), i(vdd2)) - 10
-set ota2_ua = "$&idd"
+* Every analysis solves its operating point afresh, which takes minutes here, so there is no
+* separate op: the first AC analysis keeps its own (op1) for the supply current
+option keepopinfo
 
 * voltage injection, differential at the outputs and at the CMFB resistors
 alter v.xb.vl2p acmag=0.5
@@ -95,7 +93,8 @@ let cm_pm_deg = 180 + min(phc1, phc2)
 let a2 = (ac1.v(xb.o2n) - ac1.v(xb.o2p))/(ac1.v(xb.xint2.vg2p) - ac1.v(xb.xint2.vg2n))
 let a1 = (ac1.v(xa.o2n) - ac1.v(xa.o2p))/(ac1.v(xa.xint2.vg2p) - ac1.v(xa.xint2.vg2n))
 let dc_gain_db = min(db(a1[0]), db(a2[0]))
-let ota2_ua = $ota2_ua
+* OTA2 supply current, less the 10 uA that the bias sinks through its ibias diode
+let ota2_ua = 1e6*max(op1.vdd1#branch, op1.vdd2#branch) - 10
 print pm_deg cm_pm_deg pm1_deg pm2_deg ugf1_hz ugf2_hz dc_gain_db ota2_ua
 .endc
 .end

@@ -60,6 +60,10 @@ vcf1 cmfb1 xint1.xota.cmfb 0
 vcg1 cmg1 xint1.xota.cmg 0
 vcf2 cmfb2 xint2.xota.cmfb 0
 vcg2 cmg2 xint2.xota.cmg 0
+
+* each reset amplifier's output, idle once RST is low, at its diode's level below AVDD: without
+* it the operating point at ss_cold and ff_cold needed source stepping
+.nodeset v(xint1.xota.da)={vdd-0.45} v(xint2.xota.da)={vdd-0.45}
 .ends pair
 
 * supplies, bias currents, references and VCMI as in the modulator

@@ -415,3 +415,14 @@ C {lab_pin.sym} 1200 1100 0 0 {name=l228 lab=da}
 C {lab_pin.sym} 1260 1150 0 0 {name=l229 lab=da}
 C {lab_pin.sym} 1260 1050 0 0 {name=l230 lab=avdd}
 C {lab_pin.sym} 1300 1100 0 1 {name=l231 lab=avdd}
+T {MAK, MDK 1u/0.45u: hold at and dm at AVSS once RST is low, since they float between off devices otherwise and the loop benches' operating point failed on them} 1400 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 900 0 0 {name=MAK l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 900 0 0 {name=l240 lab=rstb}
+C {lab_pin.sym} 1460 870 0 1 {name=l241 lab=at}
+C {lab_pin.sym} 1460 930 0 1 {name=l242 lab=avss}
+C {lab_pin.sym} 1460 900 0 1 {name=l243 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1100 0 0 {name=MDK l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1100 0 0 {name=l244 lab=rstb}
+C {lab_pin.sym} 1460 1070 0 1 {name=l245 lab=dm}
+C {lab_pin.sym} 1460 1130 0 1 {name=l246 lab=avss}
+C {lab_pin.sym} 1460 1100 0 1 {name=l247 lab=avss}

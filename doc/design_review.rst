@@ -455,13 +455,23 @@ attempt 1: comparator of 25 MOS, DAC driver  460.4    718   1.63 M       388    
 of 12, reset amplifiers
 1.4 nF on AVDD, MAK in OTA2 (since removed)  460.5    719   1.62 M       388    72     92 %     8.46   19.1        15
 attempt 2: clock generator of 70 MOS         --       --    --           --     --     --       --     --          --
+attempt 3: clock generator of 69 MOS with    359.7    622   1.09 M       289    70     90 %     4.08   7.1         7 to 10
+regenerative receivers, 1.4 nF on AVDD
 ============================================ ======== ===== ============ ====== ====== ======== ====== =========== =====
 
 Without MAK (note 93) this circuit evaluates 718 MOS. Attempt 1 took 150 MOS out of the quantizer, but the points a clock stayed,
 because they are the clock generator's bursts, and 92 % of the iterations
 are in them. Attempt 2 stopped the quant bench on a collapsed step at each
-phase-2 start and has no figure (note 81). The rows stay missed after two
-recorded attempts, 1.62 million evaluations a clock at best against 0.8.
+phase-2 start and has no figure (note 81). Attempt 3 ends each slow stage of
+that cell with a weak feedback device, so that its node snaps once it
+crosses, and presets the gap nodes at the CLK edges (note 81, "Regenerative
+receivers"). It took 96 MOS out and about 100 points a clock out of the
+bursts, so the MOS row is met (622 against 650). The points and the
+evaluations stay missed after three recorded attempts, 359.7 points and 1.09
+million evaluations a clock against 300 and 0.8 million. The bursts still
+hold 289 of the points and 90 % of the iterations, and the next aim is the
+phase start, where the NAND, the phase drivers, the switches and eight
+comparators follow one another.
 
 Whole 272-clock parts, from their rusage:
 

@@ -353,7 +353,7 @@ proc ota_cell {} {
     # trunks: bias and supplies to the left, the pair's gates and the outputs to the right.
     # Each output trunk is beside the input it feeds back to, so that p and n see alike.
     set k 0
-    foreach net {avss fn vbn fp avdd an vbp ap tail ibias vcn vcp vbc cmg cmfb vcm ph1 ph1b ph2 ph2b rst rstb dm da} {
+    foreach net {avss fn vbn fp avdd an vbp ap tail ibias vcn vcp vbc cmg cmfb vcm ph1 ph1b ph2 ph2b rst rstb dm da at} {
         trunk $net [expr {-2.0 - $k}]
         incr k
     }
@@ -363,15 +363,15 @@ proc ota_cell {} {
         incr k
     }
 
-    # MN1 and MN2, interdigitated in 12 rows of 4-finger segments; row 6 holds MND, MNB3, MNB4
-    # and the reset amplifier's mirror MNA and MNB
+    # MN1 and MN2, interdigitated in 12 rows of 4-finger segments; row 6 holds MND, MNB3, MNB4,
+    # the reset amplifier's mirror MNA and MNB, and its keepers MAK and MDK
     set a {hv_nmos 2 24 4 fn avss vbn top}
     set b {hv_nmos 2 24 4 fp avss vbn top}
     set na 0
     set nb 0
     set y 0
     for {set r 0} {$r < 13} {incr r} {
-        set up [expr {$r == 6 ? {vcp avss fn vbn fp avss2 vbc dm da} : ($r % 2 ? {fp vbn fn} : {fn vbn fp})}]
+        set up [expr {$r == 6 ? {vcp avss fn vbn fp avss2 vbc dm da at rstb} : ($r % 2 ? {fp vbn fn} : {fn vbn fp})}]
         set y0 [row_y0 $y 2 1]
         chan mnu$r [expr {$y0 + 2.0}] 1 $up
         chan mnd$r [expr {$y0 - 2.0}] -1 avss
@@ -381,6 +381,8 @@ proc ota_cell {} {
                 {mnb4 hv_nmos 2 24 1 vbc avss vbn top} \
                 {mna hv_nmos 2 4 1 dm avss dm top} \
                 {mnb hv_nmos 2 4 1 da avss dm top} \
+                {mak hv_nmos 1 0.45 1 at avss rstb top} \
+                {mdk hv_nmos 1 0.45 1 dm avss rstb top} \
                 {dmn hv_nmos 2 24 1 {} avss avss bottom}]
         } elseif {$r % 2} {
             set segs [list [list mn2_[incr nb] {*}$b] [list mn1_[incr na] {*}$a] [list mn2_[incr nb] {*}$b]]
@@ -824,7 +826,7 @@ proc int1_cell {} {
     # OTA1, its inputs on the virtual-ground lines, its control lines down to the channel
     place ota1 xota $ota_x $ota_y
     via 4 6 $x_inp [ygap 2]
-    vwire m4 $x_inp [ygap 2] [expr {$ota_y + 130.0}] 0.5
+    vwire m4 $x_inp [ygap 2] [expr {$ota_y + 132.0}] 0.5
     via 4 6 $x_inn [ygap 4]
     foreach {net track} {vcm vcmi ph1 ph1 ph1b ph1b ph2 ph2 ph2b ph2b rst rst rstb rstb} {
         lassign [dict get $::ota_trunks $net] x y

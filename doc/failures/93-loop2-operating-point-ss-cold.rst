@@ -9,3 +9,4 @@ A keeper was tried as well: MAK, a 1u/0.45u nmos holding the reset amplifier's t
 With MAK the ss_cold operating point converged by dynamic gmin stepping, but at ff_cold (3.6 V) every stepping failed and the bench ran into its 30-minute time-out in a clean-clone CI.
 MAK was taken out again. Without it ff_cold met its rows in about six minutes (97.9 deg and 114.9 deg), and ss_cold converged by source stepping, more slowly (14 minutes with CI beside it), and read 90.2 deg and 112.8 deg.
 The floating tail node stays in both OTAs in operation, where it draws no current.
+The keepers came back in both OTAs, with one on dm as well, after the loop benches timed out at most corners in a later CI (note 95).
