@@ -288,8 +288,11 @@ cover them:
      - Fixed: 519.7 uA from AVDD while RST is high at tt (settle bench,
        without the clock generator), where the divider alone drew 330 uA;
        y1's common mode 1.216 V against VCMI 1.201 V at the end of reset.
-       loop1 and loop2 met at tt, ss_cold and ff_cold (loop2 at ss_cold
-       after note 93). The preroll check has not run on this circuit.
+       loop1 and loop2 meet at the four corners with keepers on the
+       reset amplifiers' idle nodes (note 95). The preroll check at ss_cold
+       read 0.0076 % FS against 0.02 (``signoff sim ... preroll --corner
+       ss_cold``, before the clock generator of 69 MOS); ff_cold has not
+       run on this circuit.
    * - R8
      - The power row had 3 % margin: 1.935 mW against 2.0 at tt, OTA1 at
        407 uA against its 350 uA target.
@@ -311,11 +314,14 @@ cover them:
      - serious
      - The three tt parts, the +0.8 FS part at ss_hot and one cmshift part
        to 272 clocks.
-     - Partly: the three tt parts and the zero and -0.8 FS parts at ss_hot
-       ran through 272 clocks with no rerun, AVDD dip 6.09 mV at tt, but the
-       +0.8 FS part at ss_hot stopped at 233.42 us and its trtol 3 rerun was
-       stopped unfinished (note 94). The cmshift part and the tight-Newton
-       set have not run.
+     - Partly: with the nine-stage clock generator the three tt parts and
+       the zero and -0.8 FS parts at ss_hot ran through 272 clocks with no
+       rerun, AVDD dip 6.09 mV at tt, and the +0.8 FS part at ss_hot, which
+       stopped at 233.42 us, ran through with reltol 1e-4 and trtol 70
+       (note 94). With a clock generator of 69 MOS, since taken out, the
+       -0.8 FS part at tt stopped at 256.85 us and ran through on its trtol 3
+       rerun (note 81).
+       The cmshift part and the rest of the tight-Newton set have not run.
    * - R10
      - CI cannot hold the whole-modulator rows: about 2.3 million device
        evaluations a clock, 390 of 551 points a clock in the bursts at the
@@ -323,12 +329,15 @@ cover them:
      - A comparator of 25 MOS and a DAC driver of 12; the fingers merged
        whatever their source and drain order; the logic noise on a
        twelfth-period grid with a 40 ns maximum step. A clock generator of
-       70 MOS was drawn but stopped the quant bench (note 81).
+       69 MOS with one slow stage per delay, each ended by a regenerative
+       receiver, was tried and taken out again (note 81).
      - serious
      - The cost bench's rows (points, MOS, evaluations a clock at tt).
-     - Missed: 460 accepted points a clock, 719 MOS and 1.62 million
-       evaluations a clock (CPU record). The clock generator's bursts are
-       where the points are, and its budget stands in ``signoff/pending``.
+     - Missed after three recorded attempts: about 460 accepted points a
+       clock, about 722 MOS and 1.63 million evaluations a clock with the
+       nine-stage clock generator in the design. The best attempt, the clock
+       generator of 69 MOS, read 359.7 points, 622 MOS and 1.09 million, but
+       stopped the int2 and thresh benches in CI (CPU record, note 81).
    * - R11
      - The agreement was taken on a fourth part, and the model lacks a
        cubic term on each integrator.
@@ -466,12 +475,13 @@ phase-2 start and has no figure (note 81). Attempt 3 ends each slow stage of
 that cell with a weak feedback device, so that its node snaps once it
 crosses, and presets the gap nodes at the CLK edges (note 81, "Regenerative
 receivers"). It took 96 MOS out and about 100 points a clock out of the
-bursts, so the MOS row is met (622 against 650). The points and the
-evaluations stay missed after three recorded attempts, 359.7 points and 1.09
-million evaluations a clock against 300 and 0.8 million. The bursts still
-hold 289 of the points and 90 % of the iterations, and the next aim is the
-phase start, where the NAND, the phase drivers, the switches and eight
-comparators follow one another.
+bursts, and met the MOS row (622 against 650), but in a clean-clone CI it
+stopped the int2 bench at ss_hot and the thresh bench at ss_cold on a
+collapsed step, so the nine-stage cell is back. All three rows stay missed
+after three recorded attempts. Even with that cell, the bursts held 289 of
+the points and 90 % of the iterations, and the next aim is the phase start,
+where the NAND, the phase drivers, the switches and eight comparators follow
+one another.
 
 Whole 272-clock parts, from their rusage:
 
@@ -480,14 +490,21 @@ Part                                               Accepted Rejected Iter./pt  m
 ================================================== ======== ======== ========= ========= =========== =========
 -0.8 FS at tt, old floor (24th-period, 10 ns step) 561      169      3.40      4.73      11.8        6 to 7
 -0.8 FS at tt, new floor (12th-period, 40 ns step) 465      172      3.61      4.75      10.9        6 to 7
-this circuit, three tt parts                       457-462  163-167  3.60-3.63 5.32-5.41 12.1-12.4   7 to 15
-this circuit, zero and -0.8 FS at ss_hot           443-447  160-162  3.55-3.57 5.28-5.29 11.3-11.5   7 to 15
+nine-stage clock generator, three tt parts         457-462  163-167  3.60-3.63 5.32-5.41 12.1-12.4   7 to 15
+nine-stage clock generator, zero, -0.8 FS, ss_hot  443-447  160-162  3.55-3.57 5.28-5.29 11.3-11.5   7 to 15
+nine-stage, +0.8 FS at ss_hot, tight Newton        448      163      3.75      6.82      15.6        8 to 16
+clock generator of 69 MOS, zero and +0.8 FS at tt  358-367  114-121  3.69-3.73 4.38-4.44 7.7-8.0     7 to 10
+the same, -0.8 FS at tt, rerun with trtol 3        511      176      3.52      4.10      9.9         7 to 10
 ================================================== ======== ======== ========= ========= =========== =========
 
 The first two rows are the same circuit (before the lean cells, 100 pF on
 AVDD) with the old and the new bench floor. Their sinc2-weighted means were
 -0.800357 and -0.800433, 0.0076 % FS apart against the 0.01 % FS allowed, so
 the new floor stays; it saves 96 accepted points a clock and 7 % of the CPU
-time. The parts of this circuit ran six at a time beside CI's own runs, up to
-15 simulations on the 8 cores, so their CPU-seconds are those of a machine
-fuller than the eight-part plan.
+time. The parts with the nine-stage clock generator ran six at a time beside
+CI's own runs, up to 15 simulations on the 8 cores, so their CPU-seconds are
+those of a machine fuller than the eight-part plan. The tight-Newton part at
+ss_hot ran on its own deck beside a CI run. The parts with the clock
+generator of 69 MOS ran beside the cost bench and the loop benches, 7 to 10
+simulations on the 8 cores, and a -0.8 FS part rerun with trtol 3 costs
+about a quarter more than one that needs no rerun.

@@ -58,4 +58,13 @@ When it switches, the quasi-static model puts the channel charge on the drain at
 The 0.5u by 20u device of the present cell lifts its node at most 0.9 V above AVDD (ss_cold), at the end of the delayed phase, where the step is short anyway.
 
 The present cell meets every clock generator row at the four corners: gaps of 7.6 to 15.4 ns and delayed phases 2.3 to 4.5 ns after their phase, with edges of 1.0 ns at most.
-Its margin against a collapsed step is thin, since the quantizer bench still stops without the decoupling, and the whole modulator has not been run with it.
+Its margin against a collapsed step is thin, since the quantizer bench still stops without the decoupling.
+
+In the whole modulator, with its 1.4 nF on AVDD, the three tt parts of ``make typ`` (``signoff sim ... modulator --corner tt -D modulator_corners=tt``) ran 272 clocks each.
+The zero and +0.8 FS parts ran through, and the -0.8 FS part stopped at 256.85 us ("trouble with node avdd") and ran through on the part script's rerun with trtol 3.
+They read 0.061 % FS against 0.5, 1.812 mW and a y1 peak of 47.7 mV, at 358 to 367 accepted points a clock for the parts that needed no rerun, against 457 to 462 with the nine-stage delay lines.
+The cost bench counts 622 MOS, 360 accepted points and 1.09 million device evaluations a clock (design review, CPU record), so the cell is in the modulator now.
+
+The block benches did not hold with it, though.
+In the next clean-clone CI the int2 bench stopped at ss_hot (5.878 us) and the thresh bench at ss_cold (13.69 us), both on a collapsed step with "trouble with node avdd", the thresh bench with the 1.4 nF on its AVDD.
+Both benches had met every corner with the nine-stage delay lines in the CI before, so the cell of nine-stage delay lines is back in the modulator, and the 70-MOS budget and the cost rows stand in ``signoff/pending`` with this cell's figures as the best of three attempts.

@@ -69,7 +69,7 @@ the thresh bench (failure note 94).
 Whole-modulator rows, from the modulator bench at tt (`signoff sim
 signoff/modulator.toml modulator --corner tt -D modulator_corners=tt`, the
 three parts of `make typ`, 272 clocks each, extracted core with its parallel
-fingers merged by `scripts/parts.py`):
+fingers merged by `scripts/parts.py`, before the keepers of failure note 95):
 
 | Figure | Limit | zero | +0.8 FS | -0.8 FS |
 |---|---|---|---|---|
@@ -82,15 +82,17 @@ fingers merged by `scripts/parts.py`):
 Every part ran through with the sign-off's options, now that AVDD carries
 1.4 nF of decoupling in the modulator (failure note 94, "Whole-modulator
 parts with AVDD decoupled"). At ss_hot the zero and -0.8 FS parts ran through
-as well, but the +0.8 FS part stopped at 233.42 us on a collapsed step
-("trouble with node avdd") and the part script reran it with trtol 3; that
-rerun was stopped after 19 minutes to leave the cores to CI, so it has no
-figure. These rows stay in
-`signoff/pending` until the sign-off run holds the parts, because a part
-still costs 11 to 12 CPU-seconds a clock ("Design review", "CPU record").
-The preroll check (`make preroll`), `make mc` and the cmshift part have not
-run on this circuit; before the reset rework the preroll check was met at
-ss_cold with 0.0030 % FS and at ff_cold with 0.0015 % FS against 0.02.
+as well, and the +0.8 FS part, which stopped at 233.42 us on a collapsed step
+("trouble with node avdd"), ran through with reltol 1e-4 and trtol 70, for an
+error of 0.0145 % FS at ss_hot. These rows stay in `signoff/pending` until
+the sign-off run holds the parts, because a part still costs 11 to 12
+CPU-seconds a clock ("Design review", "CPU record"). The preroll check at
+ss_cold (`signoff sim ... preroll --corner ss_cold`) read 0.0076 % FS against
+0.02. The preroll check at ff_cold, `make mc` and the cmshift part have not
+run on this circuit. A clock generator of 69 MOS ran the three tt parts at
+358 to 367 accepted points a clock (0.061 % FS, the -0.8 FS part after one
+rerun with trtol 3), but stopped two block benches in CI and was taken out
+again (failure note 81).
 
 Model rows, from the model bench (`signoff sim signoff/modulator.toml model
 --corner C --samples 5` at each of the four corners, parameters from the
