@@ -35,3 +35,5 @@ Two changes to the benches save operating points.
 The separate op is gone, and the supply current is read from the operating point that the first AC analysis keeps (``option keepopinfo``), so loop1 solves four and loop2 two.
 Joining loop1's differential and CMFB injections in one analysis, as loop2 does, was tried as well, but at tt it moved the phase-2 margin from 89.0 deg to 66.2 deg, because the drawn core is not exactly symmetric and the CMFB injection leaks into the differential loop.
 loop1 keeps them apart.
+
+In the clean-clone CI of commit 7d79b16, with nothing else on the machine, both loop benches met their rows at the four corners, loop1 at ss_cold and loop2 at ss_cold after source stepping.

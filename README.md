@@ -35,36 +35,30 @@ only) with the other cells' schematics; "schematic" means schematics only;
 block benches at the same corner and seed. The datasheet ("ouro-shunt
 datasheet" in `doc/`) gathers every row with its run and its curves.
 
-Block rows, from the clean-clone CI's sign-off run of commit 93c0284 (each
-bench at each corner, as `signoff sim signoff/modulator.toml BENCH` runs it),
-except where the notes below the table say otherwise:
+Block rows, from the clean-clone CI's sign-off run of commit 7d79b16 (each
+bench at each corner, as `signoff sim signoff/modulator.toml BENCH` runs it):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | From | State |
 |---|---|---|---|---|---|---|---|---|
-| ota1_pm | >= 60 deg | 87.8 | 90.1 | 89.1 | 86.5 | loop1 | extracted | met |
+| ota1_pm | >= 60 deg | 87.8 | 90.8 | 89.1 | 86.5 | loop1 | extracted | met |
 | ota1_pm1 (project) | >= 45 deg | 78.1 | 79.1 | 78.0 | 77.6 | loop1 | extracted | met |
 | ota1_cm_pm | >= 45 deg | 88.4 | 89.4 | 88.8 | 87.8 | loop1 | extracted | met |
-| ota2_pm | >= 60 deg | 93.8 | 92.4 | 90.2 | 97.9 | loop2 | extracted | met |
+| ota2_pm | >= 60 deg | 93.8 | 92.3 | 90.2 | 97.9 | loop2 | extracted | met |
 | ota2_cm_pm | >= 45 deg | 112.7 | 107.8 | 112.8 | 114.9 | loop2 | extracted | met |
-| settling | <= 150 ns | 101.5 | 134.2 | 119.3 | 80.1 | settle | extracted | met |
-| psrr, worst of 30 seeds | >= 60 dB | 115.5 (worst over the corners) | | | | psrr1 | extracted | met |
+| settling | <= 150 ns | 101.4 | 134.2 | 119.3 | 80.1 | settle | extracted | met |
+| psrr, worst of 30 seeds | >= 60 dB | 119.5 | | | | psrr1 | extracted | met |
 | startup, worst of four runs | <= 20 us | 0.8 | 1.2 | 1.0 | 0.5 | startup | schematic | met |
 | int2_direct (project) | -84 to -76 mV | -77.2 | -76.8 | -77.8 | -77.0 | int2 | schematic | met |
 | int2_step (project), worst | -42 to -38 mV | -41.2 | -41.6 | -40.8 | -40.8 | int2 | schematic | met |
-| thresholds (project) | <= 5 mV | 0.49 | 1.61 | 1.26 | 2.79 | thresh | schematic | met |
+| thresholds (project) | <= 5 mV | 0.57 | 1.61 | 1.27 | 2.79 | thresh | schematic | met |
 | tgate_ron (project) | <= 500 ohm | 204.6 | 387.4 | 275.9 | 141.8 | tgate | schematic | met |
 | clkgen_gap12 / gap21 (project) | 5 to 20 ns | 9.9 / 10.1 | 16.0 / 16.2 | 13.2 / 13.4 | 6.9 / 7.0 | clkgen | schematic | met |
 | clkgen_delay1 / delay2 (project) | 2 to 5 ns | 3.5 / 3.5 | 4.3 / 4.3 | 4.1 / 4.1 | 2.9 / 2.9 | clkgen | schematic | met |
 | clkgen_decide (project) | >= 7 ns | 13.8 | 21.0 | 17.9 | 10.1 | clkgen | schematic | met |
 
 The loop, settle and psrr figures are on Magic's netlist of the drawn first
-integrator (capacitance only), which the sign-off simulates. In that CI loop2
-at ff_cold timed out and the thresh bench stopped at ss_hot and ff_cold (see
-"Commands"). The ff_cold loop2 figures are from `signoff sim` on the circuit
-without OTA2's keeper (failure note 93), the startup figures from `signoff
-sim` at each corner with the AVDD decoupling in the bench, and the ss_hot and ff_cold
-threshold figures from `signoff sim` with the modulator's AVDD decoupling in
-the thresh bench (failure note 94).
+integrator (capacitance only), which the sign-off simulates, with the
+reset amplifiers' keepers of failure note 95.
 
 Whole-modulator rows, from the modulator bench at tt (`signoff sim
 signoff/modulator.toml modulator --corner tt -D modulator_corners=tt`, the
@@ -102,9 +96,9 @@ the worst of the twenty runs (ss_hot, sample 3) and 71.15 dB at the best
 (ss_cold), and spur (<= -64 dBFS) at -115.3 dBFS at the worst (ss_hot,
 sample 1). The sign-off run takes both over the same corners and seeds.
 These figures predate the charges fit after six settling clocks (failure note
-78). With it, a clean-clone CI read sndr 69.61 to 71.14 dB over the eighteen of
-the twenty runs whose OTA deck found its operating point (failure note 79,
-since mended).
+78). With it, the clean-clone CI of commit 7d79b16 read sndr 69.66 to 71.20
+dB over all twenty runs (worst at ss_hot) and spur -111.7 dBFS at the worst
+(ss_hot), and sndr_nominal 70.47 dB at tt without mismatch.
 The agreement with the transistors at tt (`make agree`: the -0.8 FS part
 against the model's run of the same 256 clocks) read 0.213 % FS against 0.2,
 because the model's integrator offset was fitted through y1's common-mode
@@ -157,21 +151,14 @@ of both integrators. Its three parts run side by side, one core each, and a
 part takes 11 to 12 CPU-seconds a clock, about 55 minutes for its 272 clocks
 with the machine full, so `make typ` takes an hour rather than minutes
 ("Design review", section "CPU record"). `.ci/run` installs what the checks
-use and calls `make test`. In a clean clone with an empty HOME it took 4,004 s
-of wall time on 8 cores (commit 93c0284, with six whole-modulator parts
-running beside it for its first 35 minutes), and the modulator sign-off ended
-SIGNOFF FAIL on two items that are not on `signoff/pending`. loop2 at ff_cold
-ran into its 30-minute time-out in its operating point, which a keeper added
-to OTA2 in that commit had broken (failure note 93, the keeper since removed),
-and the thresh bench stopped on a collapsed time step at ss_hot and ff_cold,
-with the lean comparator and the trimmed OTA2 on an undecoupled AVDD. Every
-other item passed or stood on `signoff/pending`, and the three planted faults
-were caught. The drawn first integrator's sign-off did not run in that CI,
-since `make test` stops at the first failure. CI has not run again since those
-two repairs. Both repairs were checked with `signoff sim` at the corners that
-failed: loop2 met at ff_cold and ss_cold without the keeper, and the thresh
-bench, now with the modulator's AVDD decoupling on its rail, met at ss_hot
-(1.61 mV) and ff_cold (2.79 mV).
+use and calls `make test`. In a clean clone with an empty HOME it took 3,084
+s of wall time on 8 cores (commit 7d79b16, nothing else running) and exited
+0. The modulator sign-off ended `SIGNOFF OPEN`: every item that did not pass
+stands on `signoff/pending`, and the three planted faults were caught. The
+drawn first integrator's sign-off ended `SIGNOFF PASS`, its planted via fault
+caught. The CI before it, on the clock generator of 69 MOS, stopped the int2
+and thresh benches (failure note 81), and the one before that timed out in
+the loop benches' operating points (failure note 95).
 
 `make decim` and `make flow` run the decimator's bench and its stock
 OpenROAD flow by hand; `make model CORNER=ss_hot AMP=-6 RIPPLE=20m` runs the

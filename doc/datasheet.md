@@ -43,11 +43,11 @@ resistor and capacitor corners that go with them.
 | power at 3.3 V | <= 2.0 mW | 1.829 mW, highest of the three parts | tt | the same run | extracted |
 | agreement, model against transistors | <= 0.2 % FS | 0.213 % FS (missed) before the charges fit moved after six settling clocks; 0.011 % FS after it against the same transistor part (agree bench not rerun) | tt | `make agree`; model bench at tt without mismatch | model and extracted |
 | settling to 0.1 % | <= 150 ns | 100.9, 134.2, 119.4, 78.1 ns | tt, ss_hot, ss_cold, ff_cold | settle, `signoff sim` | extracted |
-| ota1_pm | >= 60 deg | 83.9 to 87.6 deg | four corners | loop1 | extracted |
-| ota1_cm_pm | >= 45 deg | 88.4 to 90.5 deg | four corners | loop1 | extracted |
-| ota2_pm | >= 60 deg | 91.3 to 95.8 deg | four corners | loop2 | extracted |
-| ota2_cm_pm | >= 45 deg | 110.3 to 113.3 deg | four corners | loop2 | extracted |
-| psrr, worst of 30 seeds | >= 60 dB | 115.6 dB | tt | psrr1 | extracted |
+| ota1_pm | >= 60 deg | 86.5 to 90.8 deg | four corners | loop1, CI of commit 7d79b16 | extracted |
+| ota1_cm_pm | >= 45 deg | 87.8 to 89.4 deg | four corners | loop1, CI of commit 7d79b16 | extracted |
+| ota2_pm | >= 60 deg | 90.2 to 97.9 deg | four corners | loop2, CI of commit 7d79b16 | extracted |
+| ota2_cm_pm | >= 45 deg | 107.8 to 114.9 deg | four corners | loop2, CI of commit 7d79b16 | extracted |
+| psrr, worst of 30 seeds | >= 60 dB | 119.5 dB | tt | psrr1, CI of commit 7d79b16 | extracted |
 | startup | <= 20 us | 0.5 to 1.2 us | four corners | startup | schematic |
 | decim_bench | 0 words | 0 of 88 words | | decim | RTL in Icarus |
 | decim_reset | 0 bits | 0 | | decim | RTL in Icarus |
