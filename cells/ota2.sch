@@ -415,7 +415,7 @@ C {lab_pin.sym} 1200 1100 0 0 {name=l228 lab=da}
 C {lab_pin.sym} 1260 1150 0 0 {name=l229 lab=da}
 C {lab_pin.sym} 1260 1050 0 0 {name=l230 lab=avdd}
 C {lab_pin.sym} 1300 1100 0 1 {name=l231 lab=avdd}
-T {MAK, MDK 1u/0.45u: hold at and dm at AVSS once RST is low, since they float between off devices otherwise and the loop benches' operating point failed on them} 1400 800 0 0 0.2 0.2 {}
+T {MAK, MDK 1u/0.45u: minimum switches, since they carry only leakage; they hold at and dm at AVSS once RST is low, where both float between off devices otherwise and the loop benches' operating point failed on them} 1400 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 900 0 0 {name=MAK l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 900 0 0 {name=l240 lab=rstb}
 C {lab_pin.sym} 1460 870 0 1 {name=l241 lab=at}

@@ -466,6 +466,8 @@ of 12, reset amplifiers
 attempt 2: clock generator of 70 MOS         --       --    --           --     --     --       --     --          --
 attempt 3: clock generator of 69 MOS with    359.7    622   1.09 M       289    70     90 %     4.08   7.1         7 to 10
 regenerative receivers, 1.4 nF on AVDD
+nine-stage clock generator back, keepers     460.1    722   1.63 M       388    72     92 %     4.67   10.5        8
+MAK and MDK in both OTAs (CI of 7d79b16)
 ============================================ ======== ===== ============ ====== ====== ======== ====== =========== =====
 
 Without MAK (note 93) this circuit evaluates 718 MOS. Attempt 1 took 150 MOS out of the quantizer, but the points a clock stayed,

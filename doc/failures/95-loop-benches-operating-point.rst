@@ -37,3 +37,7 @@ Joining loop1's differential and CMFB injections in one analysis, as loop2 does,
 loop1 keeps them apart.
 
 In the clean-clone CI of commit 7d79b16, with nothing else on the machine, both loop benches met their rows at the four corners, loop1 at ss_cold and loop2 at ss_cold after source stepping.
+
+Drawing MAK and MDK into OTA1 added two tracks to the channel of the core's nmos row 6, and every row above it moved up by 1.8 um.
+The first layout then failed LVS with vgp and vgn each split in two, because the Metal4 join from the array to OTA1's inp trunk stopped at a fixed height that now lay below the trunk.
+The join now runs 2 um higher. Moving the whole OTA down instead shorted VCMI to AVSS at the switch row below it.
