@@ -152,6 +152,10 @@ for every bin whose three bins stay clear of DC and of the tone's lobe, and
 the spur is the largest in-band line, in dBFS (a full-scale sine being 0
 dBFS). ``ripple_line_dbfs`` is the line at the ripple's own bin.
 
+The model lets AVDD in only through OTA1's own PSRR and the ladder. AVDD's
+coupling into the first integrator's virtual grounds, and the supply
+dependence of its switched offset, are not in it, so the real line is larger.
+
 ``make spectrum`` runs the model bench at the four corners over the sign-off's
 five seeds, then ``scripts/spectra.py`` sweeps each run's parameters: the
 SNDR at every 6 dB of input from -66 to 0 dBFS, its peak, and the spur, and

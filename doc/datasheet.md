@@ -31,14 +31,18 @@ AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V, 0 to 105 C. The corners of the specifica
 (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C), with the
 resistor and capacitor corners that go with them.
 
+The eight DAC units together equal Cs, so the DAC spans exactly VREF and the mean code can't pass
+full scale. A part's offset therefore reduces the DC input range on that side by as much. The DC
+rows (main_tt and main) are taken at +-0.8 FS (+-40 mV).
+
 ## Performance
 
 | Row | Limit | Figure | Where | Run | From |
 |---|---|---|---|---|---|
 | sndr, -6 dBFS at 1.9375 kHz, 2 kHz band | >= 66 dB | 69.60 dB worst (ss_hot, sample 3); over five seeds 70.35 to 70.43 (tt), 69.60 to 69.66 (ss_hot), 71.06 to 71.15 (ss_cold), 70.45 to 70.53 (ff_cold) | four corners, five seeds each | model bench, `signoff sim ... model --corner C --samples 5` at each corner | model, noise estimated from .noise |
-| spur, 20 mV 1 kHz ripple on AVDD | <= -64 dBFS | -115.3 dBFS worst (ss_hot, sample 1); over five seeds -125.4 to -118.0 (tt), -123.5 to -115.3 (ss_hot), -121.8 to -117.6 (ss_cold), -124.3 to -118.2 (ff_cold) | four corners, five seeds each | model bench, the same runs | model |
+| spur, 20 mV 1 kHz ripple on AVDD | <= -64 dBFS | -115.3 dBFS worst (ss_hot, sample 1); over five seeds -125.4 to -118.0 (tt), -123.5 to -115.3 (ss_hot), -121.8 to -117.6 (ss_cold), -124.3 to -118.2 (ff_cold) | four corners, five seeds each | model bench, the same runs | model, AVDD through OTA1's own PSRR and the ladder only |
 | main_tt, error after the zero run | <= 0.5 % FS | 0.042 % FS | tt | modulator bench, `signoff sim ... modulator --corner tt -D modulator_corners=tt` (the parts of `make typ`) | extracted |
-| offset (stretch) | | 0.0045 % FS | tt | the same run, zero part | extracted |
+| offset (stretch) | | 0.0045 % FS at tt without mismatch, on the circuit before the keepers | tt | the same run, zero part | extracted |
 | swing, y1 peak | <= 200 mV | 48.2 mV, highest of the three parts | tt | the same run | extracted |
 | power at 3.3 V | <= 2.0 mW | 1.829 mW, highest of the three parts | tt | the same run | extracted |
 | agreement, model against transistors | <= 0.2 % FS | 0.213 % FS (missed) before the charges fit moved after six settling clocks; 0.011 % FS after it against the same transistor part (agree bench not rerun) | tt | `make agree`; model bench at tt without mismatch | model and extracted |
@@ -55,6 +59,10 @@ resistor and capacitor corners that go with them.
 | decim_hold | >= 0 ns | 0.117 ns | slow and fast, 5 % derate | flow | stock OpenROAD flow, routed |
 | decim_route | 0 | 0 | | flow | stock OpenROAD flow |
 
+The offset is reported before any trim and is removed by the system's zero measurement. A part's
+offset is set by mismatch (OTA1's own offset enters doubled) and has not been measured on the
+whole modulator.
+
 The block rows of the project (int2_direct, int2_step, thresholds, tgate_ron, ota1_pm1) are in
 the README's results table. The rows and corners that have no figure yet (main and swing at
 ss_cold and ff_cold, the +0.8 FS part, cmshift over its seeds, agreement at the other corners)
@@ -68,7 +76,10 @@ reset amplifiers; it has not run on this circuit.
 
 Stretch rows: sndr_stretch (72 dB) is missed, at 69.60 dB at the worst corner and seed and
 71.15 dB at the best (ss_cold); spur_stretch (-74 dBFS) is met at -115.3 dBFS at the worst
-(model bench, four corners, five seeds each).
+(model bench, four corners, five seeds each). The model lets AVDD in only through OTA1's own
+PSRR and the ladder. AVDD's coupling into the first integrator's virtual grounds, and the supply
+dependence of its switched offset, are not in it, so the real line is larger. The spur figures
+are therefore not a budget for supply ripple.
 
 SNDR against input level over every corner and seed (`make spectrum`'s sweep,
 `scripts/spectra.py`, over the model bench runs above): 9.5 to 11.1 dB at -66 dBFS, rising
