@@ -73,11 +73,9 @@ fingers merged by `scripts/parts.py`, before the keepers of failure note 95):
 | AVDD power, highest of the three, mW | <= 2.0 (power) | | 1.829 | |
 | AVDD dip at the IP's pin, deepest, mV | < 10 (plan) | | 6.09 | |
 
-The zero part's mean code is the offset at tt without mismatch, 0.0045 % FS
-on the circuit before the keepers. A part's offset is set by mismatch (OTA1's
-own offset enters doubled) and has not been measured on the whole modulator.
-Because the eight DAC units together equal Cs, the mean code can't pass full
-scale, so a part's offset reduces the DC input range on that side by as much.
+The zero part's mean code is the offset at tt without mismatch. A part's
+offset, which mismatch sets, and what it takes from the DC input range are in
+the datasheet ("Operating range" and "Performance").
 
 Every part ran through with the sign-off's options, now that AVDD carries
 1.4 nF of decoupling in the modulator (failure note 94, "Whole-modulator
@@ -101,9 +99,8 @@ seed, noise an estimate from .noise): sndr (>= 66 dB) is met at 69.60 dB at
 the worst of the twenty runs (ss_hot, sample 3) and 71.15 dB at the best
 (ss_cold), and spur (<= -64 dBFS) at -115.3 dBFS at the worst (ss_hot,
 sample 1). The sign-off run takes both over the same corners and seeds.
-The model lets AVDD in only through OTA1's own PSRR and the ladder. AVDD's
-coupling into the first integrator's virtual grounds, and the supply
-dependence of its switched offset, are not in it, so the real line is larger.
+The model's spur takes AVDD in only through OTA1's own PSRR and the
+ladder, so a part's line is larger ("Behavioural model", the spur).
 These figures predate the charges fit after six settling clocks (failure note
 78). With it, the clean-clone CI of commit 7d79b16 read sndr 69.66 to 71.20
 dB over all twenty runs (worst at ss_hot) and spur -111.7 dBFS at the worst

@@ -39,10 +39,10 @@ rows (main_tt and main) are taken at +-0.8 FS (+-40 mV).
 
 | Row | Limit | Figure | Where | Run | From |
 |---|---|---|---|---|---|
-| sndr, -6 dBFS at 1.9375 kHz, 2 kHz band | >= 66 dB | 69.60 dB worst (ss_hot, sample 3); over five seeds 70.35 to 70.43 (tt), 69.60 to 69.66 (ss_hot), 71.06 to 71.15 (ss_cold), 70.45 to 70.53 (ff_cold) | four corners, five seeds each | model bench, `signoff sim ... model --corner C --samples 5` at each corner | model, noise estimated from .noise |
-| spur, 20 mV 1 kHz ripple on AVDD | <= -64 dBFS | -115.3 dBFS worst (ss_hot, sample 1); over five seeds -125.4 to -118.0 (tt), -123.5 to -115.3 (ss_hot), -121.8 to -117.6 (ss_cold), -124.3 to -118.2 (ff_cold) | four corners, five seeds each | model bench, the same runs | model, AVDD through OTA1's own PSRR and the ladder only |
+| sndr, -6 dBFS at 1.9375 kHz, 2 kHz band | >= 66 dB | 69.66 dB worst (ss_hot, sample 4); over five seeds 70.41 to 70.49 (tt), 69.66 to 69.73 (ss_hot), 71.14 to 71.20 (ss_cold), 70.50 to 70.61 (ff_cold) | four corners, five seeds each | model bench in the sign-off run of the clean-clone CI of commit cf5ed1e | model, noise estimated from .noise |
+| spur, 20 mV 1 kHz ripple on AVDD | <= -64 dBFS | -111.7 dBFS worst (ss_hot, sample 5); over five seeds -121.2 to -114.4 (tt), -123.3 to -111.7 (ss_hot), -122.3 to -112.7 (ss_cold), -122.3 to -115.1 (ff_cold) | four corners, five seeds each | model bench, the same runs | model, AVDD through OTA1's own PSRR and the ladder only |
 | main_tt, error after the zero run | <= 0.5 % FS | 0.042 % FS | tt | modulator bench, `signoff sim ... modulator --corner tt -D modulator_corners=tt` (the parts of `make typ`) | extracted |
-| offset (stretch) | | 0.0045 % FS at tt without mismatch, on the circuit before the keepers | tt | the same run, zero part | extracted |
+| offset (stretch) | | 0.0045 % FS at tt without mismatch, on the circuit before the reset amplifiers' keepers (failure note 95) | tt | the same run, zero part | extracted |
 | swing, y1 peak | <= 200 mV | 48.2 mV, highest of the three parts | tt | the same run | extracted |
 | power at 3.3 V | <= 2.0 mW | 1.829 mW, highest of the three parts | tt | the same run | extracted |
 | agreement, model against transistors | <= 0.2 % FS | 0.213 % FS (missed) before the charges fit moved after six settling clocks; 0.011 % FS after it against the same transistor part (agree bench not rerun) | tt | `make agree`; model bench at tt without mismatch | model and extracted |
@@ -74,15 +74,16 @@ after the 16-clock RST preroll, extracted) is met at ss_cold with 0.0030 % FS an
 0.0015 % FS against 0.02 (`signoff sim ... preroll` at each corner), on the circuit before the
 reset amplifiers; it has not run on this circuit.
 
-Stretch rows: sndr_stretch (72 dB) is missed, at 69.60 dB at the worst corner and seed and
-71.15 dB at the best (ss_cold); spur_stretch (-74 dBFS) is met at -115.3 dBFS at the worst
-(model bench, four corners, five seeds each). The model lets AVDD in only through OTA1's own
+Stretch rows: sndr_stretch (72 dB) is missed, at 69.66 dB at the worst corner and seed and
+71.20 dB at the best (ss_cold); spur_stretch (-74 dBFS) is met at -111.7 dBFS at the worst
+(the model runs of the sndr and spur rows). The model lets AVDD in only through OTA1's own
 PSRR and the ladder. AVDD's coupling into the first integrator's virtual grounds, and the supply
 dependence of its switched offset, are not in it, so the real line is larger. The spur figures
 are therefore not a budget for supply ripple.
 
 SNDR against input level over every corner and seed (`make spectrum`'s sweep,
-`scripts/spectra.py`, over the model bench runs above): 9.5 to 11.1 dB at -66 dBFS, rising
+`scripts/spectra.py`, over model bench runs made before the charges fit moved after six settling
+clocks, failure note 78): 9.5 to 11.1 dB at -66 dBFS, rising
 6 dB for each 6 dB of input to 75.6 to 77.2 dB at 0 dBFS, where it peaks; ss_hot is the lowest
 corner at every level, and ss_cold the highest.
 
@@ -96,7 +97,8 @@ clock generator, where the divider alone drew about 330 uA.
 
 ## Curves
 
-The model's spectrum at -6 dBFS at the worst corner and seed of the sndr row (ss_hot, sample 3):
+The model's spectrum at -6 dBFS at ss_hot, sample 3, the worst corner and seed of the model runs
+before the charges fit moved (failure note 78):
 
 ![model spectrum](model_spectrum.png)
 
@@ -116,5 +118,5 @@ The drawn first integrator (686 um by 344 um):
 runs it at the four corners over the five seeds and sweeps each run's SNDR against level and its
 spur, and `make datasheet CORNER=... PARAMETERS=...` draws the curves from one run's parameters
 and the modulator runs that exist. The spectrum and level curves above were drawn from the
-ss_hot parameters of sample 3, the worst of the sweep; the DC error curve from `make typ` and
+ss_hot parameters of sample 3, the worst of that sweep; the DC error curve from `make typ` and
 `make corners`.
